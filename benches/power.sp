@@ -1,0 +1,23 @@
+nerve-biquad supply power at code 15
+.param code=15
+.include $ROOT/cells/nb_wires.spice
+.include $ROOT/cells/nb_gm_fixed.spice
+.include $ROOT/cells/nb_gm_resistor.spice
+.include $ROOT/cells/nb_gm_tuned.spice
+.include $ROOT/cells/nb_core.spice
+.include $ROOT/cells/nb_top.spice
+.include $ROOT/benches/fixture.spice
+
+XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 nb_top
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Iin reference input_source dc 0
+
+.control
+set num_threads=1
+save vdd#branch
+tran 0.1u 100u 0 0.5u
+meas tran supply_a avg vdd#branch from=80u to=100u
+let power_uw = -1e6*supply_a*@vdd[dc]
+echo "power_uw = $&power_uw"
+.endc
+.end

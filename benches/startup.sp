@@ -1,0 +1,42 @@
+nerve-biquad bias start-up from a 10 us supply ramp
+.param code=15
+.include $ROOT/cells/nb_wires.spice
+.include $ROOT/cells/nb_gm_fixed.spice
+.include $ROOT/cells/nb_gm_resistor.spice
+.include $ROOT/cells/nb_gm_tuned.spice
+.include $ROOT/cells/nb_core.spice
+.include $ROOT/cells/nb_top.spice
+.include $ROOT/benches/fixture.spice
+
+XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 nb_top
+* VCM is held from t = 0 while VDD ramps, so the PMOS drains tied to it start forward-biased.
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Iin reference input_source dc 0
+
+.control
+set num_threads=1
+save @m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 20n 150u
+let bias = abs(@m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
+let final = bias[length(bias) - 1]
+meas tran ib_before_end find bias at=135u
+
+* last time outside the 10% band
+let outside = abs(bias - final) gt 0.1*final
+let settled_us = 1e6*vecmax(outside*time)
+
+* A dead bias sits in a band around zero, and a drifting one has no final value, so both print 1000.
+if final < 100n
+  echo "startup_us = 1000"
+else
+  let drift = abs(ib_before_end - final)/final
+  if drift > 0.01
+    echo "startup_us = 1000"
+  else
+    echo "startup_us = $&settled_us"
+  end
+end
+let final_ua = 1e6*final
+echo "ib_final_ua = $&final_ua"
+.endc
+.end

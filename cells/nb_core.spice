@@ -1,0 +1,25 @@
+.subckt nb_core VDD VSS VCM IIN ILP IHP IBP IBS IAP IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3
+* active resistor at the input node
+XGM0 VCM IIN IIN VCM IB VDD VSS nb_gm_resistor
+
+* summer
+XGM1 IIN VCM IBS IAP V1 IHP VCM IB VDD VSS nb_gm_fixed
+
+* integrators
+XGM2 VCM V1 V2 IBP IIN IAP VCM IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned
+XGM3 V2 VCM IBS IAP IIN ILP VCM IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned
+XC2 V1 VSS nb_cap
+XC3 V2 VSS nb_cap
+
+* tail reference diode, eight copies of the unit tail so each carries one unit's current
+XTAIL1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL5 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL6 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL7 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL8 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XWIRES IIN V1 V2 IB VSS nb_core_wires
+.ends nb_core

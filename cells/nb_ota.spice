@@ -1,0 +1,48 @@
+.subckt nb_ota DP DN OP1 OP2 ON1 ON2 VDD VSS
+* loads
+* The mirror's overdrive is 0.27 V at tt and 0.39 V where the bias current peaks (ss, 1.6 V, 85 C, res low).
+* Its 1.47 um2 keeps the output copies within 0.2 dB sigma of each other.
+Xload_p_mirror load_p_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* The cascode gates sit on the quiet bias node, so the cascodes are long and wide at no cost to the poles.
+Xload_p_cascode DP cascode_bias load_p_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_n_mirror load_n_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xload_n_cascode DN cascode_bias load_n_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* feeds of the nmos diodes
+Xfeed_p_mirror feed_p_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xfeed_p_cascode sink_p cascode_bias feed_p_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfeed_n_mirror feed_n_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xfeed_n_cascode sink_n cascode_bias feed_n_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nmos diodes
+* An nfet_01v8 mirror matches better than lvt and has a threshold above its lvt self-cascode.
+Xsink_p_mirror sink_p_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* The self-cascode stays small, because its gate loads the diode node.
+Xsink_p_cascode sink_p sink_p sink_p_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink_n_mirror sink_n_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xsink_n_cascode sink_n sink_n sink_n_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* in-phase outputs
+Xop1_source_mirror op1_source_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xop1_source_cascode OP1 cascode_bias op1_source_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xop1_sink_mirror op1_sink_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xop1_sink_cascode OP1 sink_n op1_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xop2_source_mirror op2_source_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xop2_source_cascode OP2 cascode_bias op2_source_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xop2_sink_mirror op2_sink_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xop2_sink_cascode OP2 sink_n op2_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverted outputs
+Xon1_source_mirror on1_source_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xon1_source_cascode ON1 cascode_bias on1_source_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xon1_sink_mirror on1_sink_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xon1_sink_cascode ON1 sink_p on1_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xon2_source_mirror on2_source_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xon2_source_cascode ON2 cascode_bias on2_source_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xon2_sink_mirror on2_sink_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xon2_sink_cascode ON2 sink_p on2_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode bias
+* Both sink copies feed the diode, so it carries the whole tail current and no differential signal.
+* Its length leaves 0.04 V to 0.12 V of spare drain voltage on the pmos mirrors and tracks their overdrive.
+Xbias_diode cascode_bias cascode_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbias_p_mirror bias_p_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xbias_p_cascode cascode_bias sink_p bias_p_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbias_n_mirror bias_n_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xbias_n_cascode cascode_bias sink_n bias_n_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

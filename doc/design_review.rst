@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, and again later by a second reading. Each row below is a failing case that the reviewers worked through with numbers, the fix taken, and the bench or run that now covers it. No limit of the specification was eased to close a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The constant-gm law without the body effect of M2 (slope factor n of 1.27 to 1.29) put f0 at code 15 between 79 and 87 kHz for R = 90 kOhm, at or under the 85 kHz floor.
+     - Serious
+     - The law is written with n, R starts near 75 kOhm and is set from a tt simulation of the whole filter.
+     - codes at tt (f0_code0, f0_code15)
+   * - A fast-unit ratio of 4 in Gm0 and Gm1 moves the active-resistor crossover into Gm0's mirror poles and leaves 10 to 46 degrees of phase margin.
+     - Serious
+     - A ratio of 2 (ten fast units of twice the W/L and current). Gm0 may drop its spare branches if the margin needs it.
+     - loop at every corner (gm0_loop_margin), ac (bp_q)
+   * - The 3% agreement of the model had no budget. Capacitance outside the block simulations and excess phase could move the core's f0 by more than 5% against the model.
+     - Serious
+     - The model takes C2 and C3 from the extracted core and each integrator's excess phase from the OTA simulation at the same corner. What it still leaves out is budgeted at 1.5%.
+     - model at every corner (model_agreement), not built yet
+   * - With idle tails dumped to VDD, the loads and mirrors of Gm3 carry a quarter of their current at code 0, and the low-pass gain mismatch grows to about 1.5 dB at 3 sigma.
+     - Serious
+     - Idle tails are steered into a dummy pair per unit whose gates sit at VCM and whose drains share DP and DN, so every code carries the same mirror current. The gain bench runs at code 0.
+     - dcgain with 40 mismatch samples (lp_dc_gain)
+   * - Headroom was budgeted with high resistance at the slow corner, where the constant-gm current is lowest. With low resistance the pair sources fall and the tail's saturation voltage grows, which uses up the 50 mV spare.
+     - Serious
+     - slow_cold is ss, 1.6 V, -40 C with low resistance and low capacitance. Load overdrive is at most 0.4 V and the tail is sized at that corner.
+     - every bench at slow_cold, in particular tran with the tone applied (lp_thd, function_corners)
+   * - Reading an output current as the voltage over its 10 kOhm load moves every output by about 1 dB at the resistor corners.
+     - Minor
+     - Every bench reads each load current through a 0 V source in series with the load.
+     - every bench, function_corners at both extreme corners
+   * - VCM present before VDD forward-biases the PMOS drains tied to it while VDD is below about 0.3 V.
+     - Minor
+     - The start-up and tran benches hold VCM at 0.9 V from t = 0 while VDD ramps.
+     - startup at every corner (bias_startup), tran (function_corners)
+   * - A swap of Gm2's second in-phase and inverted outputs turns the all-pass output into a plain copy of the input. Every magnitude, f0, Q and THD figure still passes.
+     - Serious
+     - The ac and tran benches also compare each output's phase with the signed output table, at f0/2, f0 and 2 f0 and at the tone. The rows phase_typical and phase_corners hold the worst phase error to 10 degrees.
+     - ac at tt (phase_typical), tran at every corner (phase_corners), measurement cases ac_allpass_sign and tran_lowpass_sign
+   * - The constant-gm current and the mirror overdrive peak at 85 C, not at -40 C, so DP falls towards the pair at ss, 1.6 V, 85 C with low resistance, a point that no locked corner visits with a signal.
+     - Serious
+     - Headroom is checked at that crossing as well as at slow_cold, and the crossing is kept as two rows of the project's own.
+     - tran and ac at slow_cold moved to 85 C (lp_thd_ss_hot, bp_q_ss_hot)

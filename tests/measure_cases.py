@@ -1,0 +1,59 @@
+CASES = [
+    # known answers on the ideal biquad
+    {"name": "ac_ideal", "bench": "ac", "expect": {
+        "bp_f0_khz": (99.5, 100.5), "bp_q": (0.99, 1.01),
+        "worst_error_db": (0, 0.05), "worst_phase_error_deg": (0, 1)}},
+    {"name": "ac_q_two", "bench": "ac", "params": {"gm2_scale": 0.5, "gm3_scale": 2}, "expect": {
+        "bp_f0_khz": (99, 101), "bp_q": (1.96, 2.04), "worst_error_db": (0, 0.05)}},
+    {"name": "ac_code_low", "bench": "ac", "params": {"weight3": 0}, "expect": {
+        "bp_f0_khz": (59.5, 60.5)}},
+
+    # output sign slips
+    {"name": "ac_allpass_sign", "bench": "ac", "params": {"bp_sign": -1, "ap_i2_sign": 1}, "expect": {
+        "worst_error_db": (0, 0.05), "worst_phase_error_deg": (170, 180)}},
+    {"name": "ac_lowpass_sign", "bench": "ac", "params": {"lp_sign": -1}, "expect": {
+        "worst_phase_error_deg": (170, 180)}},
+    {"name": "tran_lowpass_sign", "bench": "tran", "params": {"lp_sign": -1}, "expect": {
+        "worst_phase_error_deg": (170, 180), "worst_error_db": (0, 0.05)}},
+
+    # distortion of known size
+    {"name": "tran_ideal", "bench": "tran", "expect": {
+        "lp_thd_dbc": (-200, -80), "worst_error_db": (0, 0.05), "worst_phase_error_deg": (0, 1)}},
+    {"name": "tran_cubic", "bench": "tran", "params": {"lp_cubic": 0.04}, "expect": {
+        "lp_thd_dbc": (-40.3, -39.3), "worst_error_db": (0.2, 0.35)}},
+    {"name": "tran_cubic_double", "bench": "tran", "params": {"lp_cubic": 0.08}, "expect": {
+        "lp_thd_dbc": (-34.4, -33.4)}},
+
+    # tuning span and the smallest step, with the worst step early and late
+    {"name": "codes_ideal", "bench": "codes", "expect": {
+        "f0_code0_khz": (24.8, 25.2), "f0_code15_khz": (99.5, 100.5), "f0_min_step_pct": (5.1, 5.4)}},
+    {"name": "codes_flat_early", "bench": "codes", "params": {"weight0": 0}, "expect": {
+        "f0_min_step_pct": (-0.2, 0.2)}},
+    {"name": "codes_dip_late", "bench": "codes", "params": {"weight3": 7}, "expect": {
+        "f0_min_step_pct": (-0.2, 0.2), "f0_code15_khz": (94.5, 95.5)}},
+
+    # drift with the worst end hot or cold
+    {"name": "drift_ideal", "bench": "drift", "expect": {"f0_drift_pct": (0, 0.05)}},
+    {"name": "drift_hot", "bench": "drift", "params": {"tc_hot": 0.002}, "expect": {
+        "f0_drift_pct": (11.3, 11.9)}},
+    {"name": "drift_cold", "bench": "drift", "params": {"tc_cold": 0.002}, "expect": {
+        "f0_drift_pct": (13.1, 13.7)}},
+
+    # gain and power of known size
+    {"name": "dcgain_ideal", "bench": "dcgain", "expect": {"lp_dc_gain_db": (-0.05, 0.05)}},
+    {"name": "dcgain_double", "bench": "dcgain", "params": {"lp_sign": 2}, "expect": {
+        "lp_dc_gain_db": (5.95, 6.1)}},
+    {"name": "power_known", "bench": "power", "expect": {"power_uw": (62, 64)}},
+
+    # missing or broken inputs must give no figure
+    {"name": "ac_no_bandpass", "bench": "ac", "params": {"bp_sign": 0}, "expect": {
+        "bp_f0_khz": None, "bp_q": None}},
+    {"name": "codes_no_bandpass", "bench": "codes", "params": {"bp_sign": 0}, "expect": {
+        "f0_min_step_pct": None}},
+    {"name": "drift_no_temperature_step", "bench": "drift", "edit": [("benches/drift_sweep.spice", "option temp=$temperature", "option temp=27")],
+     "expect": {"f0_drift_pct": None}},
+    {"name": "drift_no_bandpass", "bench": "drift", "params": {"bp_sign": 0}, "expect": {"f0_drift_pct": None}},
+    {"name": "tran_no_bandpass", "bench": "tran", "params": {"bp_sign": 0}, "expect": {
+        "worst_error_db": None, "lp_thd_dbc": None}},
+    {"name": "tran_no_lowpass", "bench": "tran", "params": {"lp_sign": 0}, "expect": {"lp_thd_dbc": None}},
+]
