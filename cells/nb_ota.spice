@@ -1,4 +1,4 @@
-.subckt nb_ota DP DN OP1 OP2 ON1 ON2 VDD VSS
+.subckt nb_ota DP DN OP1 OP2 ON1 ON2 VBN VDD VSS
 * loads
 * The mirror's overdrive is 0.27 V at tt and 0.39 V where the bias current peaks (ss, 1.6 V, 85 C, res low).
 * Its 1.47 um2 keeps the output copies within 0.2 dB sigma of each other.
@@ -38,11 +38,17 @@ Xon2_source_cascode ON2 cascode_bias on2_source_middle VDD sky130_fd_pr__pfet_01
 Xon2_sink_mirror on2_sink_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 Xon2_sink_cascode ON2 sink_p on2_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode bias
-* Both sink copies feed the diode, so it carries the whole tail current and no differential signal.
-* Its length leaves 0.04 V to 0.12 V of spare drain voltage on the pmos mirrors and tracks their overdrive.
-Xbias_diode cascode_bias cascode_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbias_p_mirror bias_p_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-Xbias_p_cascode cascode_bias sink_p bias_p_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbias_n_mirror bias_n_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-Xbias_n_cascode cascode_bias sink_n bias_n_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Ten unit tails from VBN feed the diode, so the cascodes never share a zero-current state with the outputs they carry.
+* Its length is twice that of a diode fed with the whole tail current, for the same gate voltage at half the current.
+Xbias_diode cascode_bias cascode_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbias_tail1 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail2 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail3 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail4 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail5 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail6 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail7 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail8 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail9 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_tail10 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
