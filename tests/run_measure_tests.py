@@ -1,6 +1,7 @@
 import concurrent.futures
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -62,11 +63,13 @@ def run(case):
         'include = "signoff/biquad.limits.toml"\n'
         f'[[bench]]\nname = "{case["bench"]}"\ndeck = "{deck_file.relative_to(ROOT)}"\n'
     )
+    out = folder / "sim"
+    shutil.rmtree(out, ignore_errors=True)
     subprocess.run(
-        ["signoff", "sim", str(config.relative_to(ROOT)), case["bench"], "--corner", "tt"],
+        ["signoff", "sim", str(config.relative_to(ROOT)), case["bench"], "--corner", "tt", "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True, check=False,
     )
-    logs = sorted((ROOT / "build/signoff").glob(f"measure_{case['name']}.sim.{case['bench']}/**/run.log"))
+    logs = sorted(out.glob("**/run.log"))
     if not logs:
         return [f"no run log for {case['name']}"]
     found = figures(logs[-1].read_text(errors="replace"))
