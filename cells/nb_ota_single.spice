@@ -1,29 +1,30 @@
 .subckt nb_ota_single DP DN OP1 VBN VDD VSS
 * loads
-* The mirror's overdrive is 0.27 V at tt and 0.39 V where the bias current peaks (ss, 1.6 V, 85 C, res low).
-* Its 1.47 um2 keeps the output copies within 0.2 dB sigma of each other.
-Xload_p_mirror load_p_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* nb_ota's W/L, for its overdrive of 0.30 V at tt and 0.40 V where the bias current peaks (ss, 1.6 V, 85 C, res low).
+* With fewer gates on DP and DN than nb_ota, Gm0 takes more area for less offset current at V0, with DP at 27 MHz at fast_hot.
+Xload_p_mirror load_p_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 * The cascode gates sit on the quiet bias node, so the cascodes are long and wide at no cost to the poles.
 Xload_p_cascode DP cascode_bias load_p_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_n_mirror load_n_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xload_n_mirror load_n_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 Xload_n_cascode DN cascode_bias load_n_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * feeds of the nmos diodes
-Xfeed_p_mirror feed_p_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xfeed_p_mirror feed_p_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 Xfeed_p_cascode sink_p cascode_bias feed_p_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfeed_n_mirror feed_n_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xfeed_n_mirror feed_n_middle DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 Xfeed_n_cascode sink_n cascode_bias feed_n_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nmos diodes
 * An nfet_01v8 mirror matches better than lvt and has a threshold above its lvt self-cascode.
-Xsink_p_mirror sink_p_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* nb_ota's W/L of 0.2 on a larger area, which the single output branch leaves room for.
+Xsink_p_mirror sink_p_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * The self-cascode stays small, because its gate loads the diode node.
 Xsink_p_cascode sink_p sink_p sink_p_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink_n_mirror sink_n_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xsink_n_mirror sink_n_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xsink_n_cascode sink_n sink_n sink_n_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the one in-phase output
 * Gm0 keeps only the branch that feeds V0, so no signal current flows into the VCM pin.
-Xop1_source_mirror op1_source_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1.4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+Xop1_source_mirror op1_source_middle DP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 Xop1_source_cascode OP1 cascode_bias op1_source_middle VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xop1_sink_mirror op1_sink_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+Xop1_sink_mirror op1_sink_middle sink_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xop1_sink_cascode OP1 sink_n op1_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode bias
 * Ten unit tails from VBN feed the diode, so the cascodes never share a zero-current state with the outputs they carry.

@@ -13,3 +13,5 @@ The mirror's W/L went to 0.75 at about the same gate area, which lowers the over
 ## What was run
 
 The block decks and bias stand-in of ota-pmos-output-resistance.md, with `signoff sim --corner slow_cold --at temp=85`.
+
+The mirrors were later resized for the low-pass offset at code 0, as described in offset-code0.md. The overdrives at this crossing are now 0.40 V (pmos) and 0.39 V (nmos).

@@ -22,3 +22,5 @@ The bias branch draws one more tail current from the supply, about 2.5 uA in eac
 ## What was run
 
 Block decks outside the project hold nb_ota with 20 nb_unit (or 10 nb_unit_fast) at the top level, so that DP can take an injected test current. The constant-gm bias is stood in for by a beta multiplier of the pair device (N1 = 16, K = 4) on one res_high_po with an ideal current mirror. Each was run with `signoff sim` at tt, slow_cold and fast_hot (`-j 3`) and at slow_cold with `--at temp=85`. Output resistance is the inverse of the AC current into OP1 for 1 V at 100 Hz.
+
+The mirror sizes above were later changed for the low-pass offset at code 0, as described in offset-code0.md.

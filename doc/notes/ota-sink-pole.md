@@ -19,3 +19,5 @@ The PMOS mirror dominates the output mismatch, so the NMOS mirror went back to a
 ## What was run
 
 The block decks of ota-pmos-output-resistance.md, and a deck printing the ON2/ON1 and OP2/OP1 gain ratios at 10 Hz from a fixed 0.8 uA bench current, with `signoff sim --samples 40 -j 3`.
+
+The mirrors were later resized for the low-pass offset at code 0, as described in offset-code0.md.

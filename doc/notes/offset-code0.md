@@ -1,0 +1,83 @@
+# Low-pass gain at code 0 and the OTA offset currents
+
+At DC the two integrators pin V1 and V2 wherever Gm1 and Gm2 deliver no current, so V0 sits at Gm1's input offset and Gm3 alone must cancel every DC current left at V0. That current is the sum of five output offset currents: Gm0's OP1, Gm1's ON1 (through Gm0's gm), Gm2's OP1 and ON1, and Gm3's own ON1. At code 0 only five of Gm3's twenty units are on, so its range is five unit tails. When the needed current comes near that range, the Gm3 pair saturates, the loop opens and the low-pass gain collapses.
+
+The offset currents come from the output mirrors, not from the pairs. Each tuned OTA's loads carry ten unit tails on each side at every code, and an output copy's offset is its mirror's gm times the threshold mismatch of three mirror pairs (two pfet_01v8_lvt, one nfet_01v8). The design now keeps those mirrors at the largest area that the pole budget allows, and moves the dummy pair drains off DP and DN so that the loads can grow.
+
+## Design
+
+| Block | Device | Before | Now |
+|---|---|---|---|
+| nb_ota | pfet_01v8_lvt loads, feeds and output copies | w=1.05 l=1.4 | w=1.2 l=1.8 |
+| nb_ota | nfet_01v8 sink diodes and copies | w=0.55 l=2.3 | w=0.5 l=2.5 |
+| nb_ota_single | pfet_01v8_lvt loads, feeds and output copy | w=1.05 l=1.4 | w=1.35 l=2 |
+| nb_ota_single | nfet_01v8 sink diodes and copy | w=0.55 l=2.3 | w=0.6 l=3 |
+| nb_unit | dummy pair drains | DP and DN | DUMMY_P and DUMMY_N, the load mirror drains of nb_ota |
+
+The dummy pairs of idle units now return their current to the drain of each load mirror, below its cascode. The mirror still carries the same current at every code, so the copies and the low-pass gain ratio are unchanged, but DP and DN no longer carry twenty dummy drains each. At code 0 the load cascode carries only the signal pairs' current, so the mirror drain below it sits 60 mV to 85 mV lower than at code 15. That only adds drain voltage to the load mirror, and the small copy error it makes is in the code-0 figures below.
+
+The lower W/L raises the mirror overdrive to 0.30 V at tt and 0.40 V at ss, 1.6 V, 85 C with low resistance, the limit of the headroom budget. A lower gm gives less offset current for the same threshold mismatch. At that crossing the output mirrors keep 0.15 V above their saturation voltage and the output cascodes 65 mV, as before. The nfet_01v8 overdrive is 0.39 V at the same crossing.
+
+## Poles
+
+Node poles were read in a development deck as the -3 dB frequency of each node's impedance, with an AC current into the node, the constant-gm bias and every output held at VCM. This method reads the path from DN through the sink node about 5% higher than ota-sink-pole.md did on the earlier cell (26.2 MHz against 25.0 MHz), so that path is held above 21 MHz here.
+
+| Node at fast_hot | Before (MHz) | Now (MHz) |
+|---|---|---|
+| tuned OTA DP | 27.7 | 23.4 |
+| tuned OTA sink node | 55.7 | 51.7 |
+| tuned OTA path through DN and the sink node | 24.8 | 21.3 |
+| Gm1 DP | 33.9 | 23.9 |
+| Gm0 DP | 45.1 | 26.9 |
+
+## Where the offset comes from
+
+A development deck holds the inputs and outputs of all four OTAs at VCM, at code 0, and forms the current that Gm3 must supply from the five output currents. With 200 mismatch samples at slow_cold, switching the threshold mismatch of one device type on at a time gives its share.
+
+| Mismatch source | Before, sigma (nA) | Now, sigma (nA) |
+|---|---|---|
+| all devices | 329 | 270 |
+| pfet_01v8_lvt (loads, feeds, copies) | 281 | 224 |
+| nfet_01v8 (sink mirrors, tails, switches) | 144 | 129 |
+| nfet_01v8_lvt (pairs, dummy pairs, self-cascodes) | 52 | 46 |
+
+The pairs and dummy pairs make under 3% of the variance. With all devices the sigma is 264 nA before and 217 nA now at tt, and 222 nA before and 183 nA now at fast_hot.
+
+## Attempts
+
+Every figure below is lp_dc_gain_db from the dcgain bench, mean minus and plus 3 sigma over 40 samples, from the schematic, with `signoff sim signoff/biquad.toml dcgain --corner slow_cold,tt,fast_hot --samples 40 -j 4` on a copy of the project holding the cells of each attempt. The run name follows each figure.
+
+| Design | slow_cold (dB) | tt (dB) | fast_hot (dB) | Run |
+|---|---|---|---|---|
+| before, as committed | -119.8, +101.5 | -58.4, +51.3 | -27.2, +24.4 | base_dcgain |
+| 1: pmos mirrors w=0.9 l=1.75, topology unchanged | -78.4, +70.3 | -0.48, +0.36 | -0.45, +0.34 | s1_dcgain |
+| 2: dummy drains on the mirror drains, pmos w=1.35 l=1.8 | -0.80, +0.64 | -0.49, +0.40 | -0.46, +0.38 | x1_dcgain |
+| 3: Gm0 and Gm1 with four fast units on smaller mirrors | -0.60, +0.54 | -0.51, +0.44 | -0.48, +0.41 | x3g_dcgain |
+| taken: attempt 2 with the sizes of the table above | -0.58, +0.47 | -0.45, +0.37 | -0.43, +0.35 | final_dcgain |
+
+Before, two or three samples at each corner had Gm3 saturated. Attempt 1 left one sample saturated at slow_cold, because with twenty dummy drains on DP the mirror could not grow much before its pole fell. Attempt 2 met the row, but one sample sat at -1.0 dB at slow_cold and the path through DN and the sink node fell to 20.6 MHz. Attempt 3 cut the Gm0 and Gm1 offset currents with their tail current, but doubled the mismatch of the high-pass gain (sigma at 400 kHz and code 0, tt, 0.51 dB against 0.29 dB before), so it was not taken. The design taken keeps Gm0 and Gm1 as they were, stays inside the 0.4 V overdrive budget, and its worst sample is -0.45 dB at slow_cold. Its high-pass gain sigma at the same point is 0.23 dB.
+
+## Remaining margin
+
+With a DC current forced into V0 at nominal process, the low-pass gain at code 0 stays within 0.5 dB of its nominal value up to about 650 nA at slow_cold, 600 nA at tt and 500 nA at fast_hot. Against the sigma of the needed current, that range is 2.4 sigma at slow_cold and 2.8 sigma at tt and fast_hot. The 40 samples of the row pass at every corner, but about 1.6% of parts would still saturate Gm3 at slow_cold. More margin needs less mirror current against Gm3's range at code 0, which is an architecture change, since dumping idle tails to VDD was rejected in the design review for the low-pass gain mismatch it brings.
+
+## Other rows after the change
+
+| Row | Before | Now |
+|---|---|---|
+| function_typical at tt (dB) | 0.686 | 0.722 |
+| phase_typical at tt (deg) | 6.01 | 6.17 |
+| bp_q over the three corners | 1.036 to 1.043 | 1.037 to 1.044 |
+| bp_q_ss_hot | 1.042 | 1.043 |
+| gm0_loop_margin, worst (deg) | 64.7 | 59.0 |
+| f0_code0, f0_code15 at tt (kHz) | 25.87, 103.53 | 25.97, 103.48 |
+| f0_monotonic at tt (%) | 5.28 | 5.35 |
+| power at tt (uW) | 77.8 | 77.8 |
+| lp_thd at slow_cold (dBc) | -63.5 | -63.7 |
+| function_corners at slow_cold (dB) | 0.51 | 0.53 |
+| lp_thd_ss_hot (dBc) | -68.1 | -69.3 |
+| bp_f0_drift at tt (%) | 4.87 | 4.88 |
+| fixed_bias_drift at tt (%) | 16.43 | 16.44 |
+| bias_startup over the three corners (us) | 9.8 to 11.4 | 9.8 to 11.4 |
+
+These come from the schematic, with `signoff sim signoff/biquad.toml ac loop --corner tt,slow_cold,fast_hot`, `codes power drift drift_fixed --corner tt`, `tran --corner slow_cold` and `startup --corner tt,slow_cold,fast_hot` (runs final_ac_loop, final_tt_rows, final_tran_slow_cold and final_startup, and base_ac_loop, base_power_codes, base_drift_tran_tt, base_drift_fixed, base_tran_slow_cold and base_startup before).
