@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading it against the specification
      - model at every corner (model_agreement), not built yet
    * - With idle tails dumped to VDD, the loads and mirrors of Gm3 carry a quarter of their current at code 0, and the low-pass gain mismatch grows to about 1.5 dB at 3 sigma.
      - Serious
-     - Idle tails are steered into a dummy pair per unit whose gates sit at VCM and whose drains share DP and DN, so every code carries the same mirror current. The gain bench runs at code 0.
+     - Idle tails are steered into a dummy pair per unit whose gates sit at VCM and whose drains join the load mirror drains below the cascodes, so every code carries the same mirror current. The gain bench runs at code 0, where the output mirrors' offset currents also come nearest to Gm3's range.
      - dcgain with 40 mismatch samples (lp_dc_gain)
    * - Headroom was budgeted with high resistance at the slow corner, where the constant-gm current is lowest. With low resistance the pair sources fall and the tail's saturation voltage grows, which uses up the 50 mV spare.
      - Serious

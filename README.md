@@ -53,7 +53,28 @@ Gm2 and Gm3 each have 20 identical nfet_01v8_lvt pair units. Five are always on 
 
 The benches are plain ngspice decks in benches/. Each row of the specification is held at every corner by `signoff run signoff/biquad.toml`. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml` on the schematic, at the corner named, with each row's worst corner shown.
 
-RESULTS
+| Row | Limit | Result | Worst corner |
+|---|---|---|---|
+| bp_f0_drift (f0 at code 15, -40 C to 85 C against 27 C) | at most 15 % | 5.15 % (stretch 8 % met) | fast_hot |
+| bp_q (band-pass Q at code 15) | 0.88 to 1.12 | 1.037 to 1.044 | slow_cold |
+| lp_dc_gain (low-pass gain at code 0, mean ±3 sigma of 40 samples) | -1 dB to 1 dB | -0.45 dB to 0.37 dB | tt |
+| lp_thd (0.3 uA peak at f0/5, code 15) | at most -40 dBc | -61.1 dBc (stretch -50 dBc met) | fast_hot |
+| f0_code0 | 21.25 kHz to 28.75 kHz | 25.97 kHz | tt |
+| f0_code15 | 85 kHz to 115 kHz | 103.48 kHz | tt |
+| f0_monotonic (smallest step between codes) | at least 0.5 % | 5.35 % | tt |
+| bias_startup (10 us supply ramp) | at most 100 us | 11.4 us | slow_cold |
+| power at code 15 and 1.8 V | at most 180 uW | 77.8 uW | tt |
+| fixed_bias_drift (same core from a fixed bench current) | at least 15 % | 16.4 % | tt |
+| function_typical (worst magnitude error of the five outputs) | at most 1 dB | 0.72 dB | tt |
+| function_corners (worst amplitude error at the tone, from power-up) | at most 1 dB | 0.53 dB | slow_cold |
+| gm0_loop_margin | at least 45 deg | 59.0 deg | fast_hot |
+| phase_typical (worst phase error of the five outputs) | at most 10 deg | 6.2 deg | tt |
+| phase_corners (worst phase error at the tone) | at most 10 deg | 1.5 deg | slow_cold |
+| lp_thd_ss_hot (ss, 1.6 V, 85 C, low resistance) | at most -40 dBc | -69.3 dBc | slow_cold at 85 C |
+| bp_q_ss_hot (ss, 1.6 V, 85 C, low resistance) | 0.88 to 1.12 | 1.043 | slow_cold at 85 C |
+| model_agreement | at most 3 % | not measured, the model is not built yet | |
+
+signoff runs the 40 mismatch samples of lp_dc_gain at tt only. The same bench with `signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 40` gives -0.58 dB to 0.47 dB at slow_cold and -0.43 dB to 0.35 dB at fast_hot (doc/notes/offset-code0.md). The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 3.1 nA rms at tt, 2.8 nA rms at slow_cold and 3.5 nA rms at fast_hot (`make noise`).
 
 Rows not met and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
