@@ -74,7 +74,7 @@ The benches are plain ngspice decks in benches/. Each row of the specification i
 | bp_q_ss_hot (ss, 1.6 V, 85 C, low resistance) | 0.88 to 1.12 | 1.043 | slow_cold at 85 C |
 | model_agreement | at most 3 % | not measured, the model is not built yet | |
 
-signoff runs the 40 mismatch samples of lp_dc_gain at tt only. The same bench with `signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 40` gives -0.58 dB to 0.47 dB at slow_cold and -0.43 dB to 0.35 dB at fast_hot (doc/notes/offset-code0.md). The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 3.1 nA rms at tt, 2.8 nA rms at slow_cold and 3.5 nA rms at fast_hot (`make noise`).
+signoff runs the 40 mismatch samples of lp_dc_gain at tt only. The same bench with `signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 40` gives -0.58 dB to 0.47 dB at slow_cold and -0.43 dB to 0.35 dB at fast_hot (doc/notes/offset-code0.md). The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 3.0 nA rms at tt, 2.7 nA rms at slow_cold and 3.4 nA rms at fast_hot (`make noise`, schematic).
 
 Rows not met and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
