@@ -40,17 +40,5 @@ Xon2_source_cascode ON2 cascode_bias on2_source_middle VDD sky130_fd_pr__pfet_01
 Xon2_sink_mirror on2_sink_middle sink_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xon2_sink_cascode ON2 sink_p on2_sink_middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode bias
-* Ten unit tails from VBN feed the diode, so the cascodes never share a zero-current state with the outputs they carry.
-* Its length is twice that of a diode fed with the whole tail current, for the same gate voltage at half the current.
-Xbias_diode cascode_bias cascode_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbias_tail1 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail2 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail3 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail4 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail5 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail6 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail7 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail8 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail9 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_tail10 cascode_bias VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode_bias cascode_bias VBN VDD VSS nb_cascode_bias
 .ends
