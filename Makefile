@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
 
-.PHONY: sim check test generated noise signoff clean
+.PHONY: sim check test generated noise offset dcgain-corners crossings signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac --corner tt
@@ -24,6 +24,23 @@ test:
 # The noise estimate gates nothing, so no row makes signoff run it.
 noise:
 	@for corner in tt slow_cold fast_hot; do signoff sim signoff/biquad.toml noise --corner $$corner --out build/noise/$$corner || exit 1; done
+
+# Gm3's code-0 range against the sigma of the DC current it must cancel at V0, recorded in doc/notes/offset-code0.md.
+offset:
+	signoff sim signoff/biquad.toml offset --corner tt,slow_cold,fast_hot --samples 200 --out build/offset
+	signoff sim signoff/biquad.toml offset_range --corner tt,slow_cold,fast_hot --out build/offset_range
+
+# the 200 samples of lp_dc_gain_200 at the corners that signoff draws no mismatch at
+dcgain-corners:
+	signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 200 --out build/dcgain_corners
+
+# The crossings run once outside CI, on a copy of the limits with the corners of tests/cases/crossing_corners.toml added.
+CROSSINGS := ss_cold_high,ff_hot_low_supply,ff_cold,ss_passives_high,ff_passives_low
+crossings:
+	mkdir -p build/crossings
+	cat signoff/biquad.limits.toml tests/cases/crossing_corners.toml > build/crossings/biquad.limits.toml
+	sed 's#signoff/biquad.limits.toml#build/crossings/biquad.limits.toml#' signoff/biquad.toml > build/crossings/biquad.toml
+	signoff sim build/crossings/biquad.toml ac tran startup dcgain --corner $(CROSSINGS) --samples 40 --out build/crossings/run
 
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -57,11 +57,11 @@ Every figure below is lp_dc_gain_db from the dcgain bench, mean minus and plus 3
 
 Before, two or three samples at each corner had Gm3 saturated. Attempt 1 left one sample saturated at slow_cold, because with twenty dummy drains on DP the mirror could not grow much before its pole fell. Attempt 2 met the row, but one sample sat at -1.0 dB at slow_cold and the path through DN and the sink node fell to 20.6 MHz. Attempt 3 cut the Gm0 and Gm1 offset currents with their tail current, but doubled the mismatch of the high-pass gain (sigma at 400 kHz and code 0, tt, 0.51 dB against 0.29 dB before), so it was not taken. The design taken keeps Gm0 and Gm1 as they were, stays inside the 0.4 V overdrive budget, and its worst sample is -0.45 dB at slow_cold. Its high-pass gain sigma at the same point is 0.23 dB.
 
-## Remaining margin
+## Margin of the first repair
 
-With a DC current forced into V0 at nominal process, the low-pass gain at code 0 stays within 0.5 dB of its nominal value up to about 650 nA at slow_cold, 600 nA at tt and 500 nA at fast_hot. Against the sigma of the needed current, that range is 2.4 sigma at slow_cold and 2.8 sigma at tt and fast_hot. The 40 samples of the row pass at every corner, but about 1.6% of parts would still saturate Gm3 at slow_cold. More margin needs less mirror current against Gm3's range at code 0, which is an architecture change, since dumping idle tails to VDD was rejected in the design review for the low-pass gain mismatch it brings.
+With a DC current forced into V0 at nominal process, the low-pass gain at code 0 stayed within 0.5 dB of its nominal value up to about 650 nA at slow_cold, 600 nA at tt and 500 nA at fast_hot. Against the sigma of the needed current, that range was 2.4 sigma at slow_cold and 2.8 sigma at tt and fast_hot. A 200-sample dcgain run then lost the low-pass output in one sample at tt and one at slow_cold (gain below -100 dB), while the 40 samples of the locked row passed.
 
-## Other rows after the change
+## Other rows after the first repair
 
 | Row | Before | Now |
 |---|---|---|
@@ -81,3 +81,48 @@ With a DC current forced into V0 at nominal process, the low-pass gain at code 0
 | bias_startup over the three corners (us) | 9.8 to 11.4 | 9.8 to 11.4 |
 
 These come from the schematic, with `signoff sim signoff/biquad.toml ac loop --corner tt,slow_cold,fast_hot`, `codes power drift drift_fixed --corner tt`, `tran --corner slow_cold` and `startup --corner tt,slow_cold,fast_hot` (runs final_ac_loop, final_tt_rows, final_tran_slow_cold and final_startup, and base_ac_loop, base_power_codes, base_drift_tran_tt, base_drift_fixed, base_tran_slow_cold and base_startup before).
+
+## Degenerated mirrors
+
+The second repair brings Gm3's code-0 range to at least 4 sigma of the needed current at every corner. The offset current of a mirror copy carrying I is 2I·ΔVth/(Vov + 2·Vr), where Vr is the drop across a source resistor. Every PMOS mirror device of nb_ota and nb_ota_single now has its own res_high_po of w=0.35 l=150 from VDD to its source, which drops 0.18 V at tt and 0.23 V at ss, 1.6 V, 85 C with low resistance. The devices are wide and short (W/L 13 in nb_ota, 10 in nb_ota_single), so that the whole drop from VDD to DP at that crossing is 0.73 V against 0.78 V in the first cut, and the pairs keep their headroom. The NMOS sink mirrors of nb_ota keep W/L 0.2 on 2.6 times the area (w=0.8 l=4), which the sink node's pole margin allowed.
+
+The lower diode conductance and the larger PMOS devices lower the mirror poles, and the band-pass Q rose to 1.045 at tt and function_typical to 0.89 dB. A res_high_po of w=1.41 l=4 in series with each MIM capacitor (XR2 and XR3 in nb_core) adds a lead that grows with frequency like the lag and cancels it at every code. A longer resistor cancels more phase but lifts the low-pass and band-pass outputs at 10·f0, so l=4 was taken from the sweep below.
+
+### Attempts
+
+The sigma of the needed current comes from benches/offset.sp with 200 mismatch samples, and the range from benches/offset_range.sp at nominal process (`make offset`, which runs both). The drop is VDD minus Gm3's DP at ss, 1.6 V, 85 C with low resistance (`signoff sim signoff/biquad.toml offset --corner slow_cold --at temp=85`). Each attempt ran on a copy of the project holding its cells.
+
+| Design | sigma slow_cold (nA) | sigma tt (nA) | sigma fast_hot (nA) | Drop at the crossing (V) |
+|---|---|---|---|---|
+| first repair, as committed | 271 | 218 | 183 | 0.782 |
+| 4: nb_ota PMOS w=4 l=0.7 with l=176 of res_high_po | 182 | 151 | 130 | 0.845 |
+| 5: nb_ota PMOS w=6 l=0.6 with l=130 | 188 | 155 | 134 | 0.710 |
+| 6: nb_ota PMOS w=8 l=0.8 with l=130 | 181 | 150 | 130 | 0.739 |
+| 7, taken: nb_ota PMOS w=8 l=0.6 with l=150 and NMOS w=0.8 l=4, nb_ota_single PMOS w=6 l=0.6 with l=150 | 134 | 110 | 93.6 | 0.734 |
+
+Attempt 4 reached only 3.6 sigma at slow_cold and used 63 mV more drop than the first cut. Attempts 5 and 6 kept the drop, but Gm0, still undegenerated, then carried the largest share (111 nA at slow_cold). Attempt 7 degenerates Gm0 as well and enlarges the NMOS sinks.
+
+| Corner | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
+|---|---|---|---|---|
+| tt | 625 | 600 | 110 | 5.5 |
+| slow_cold | 675 | 675 | 134 | 5.0 |
+| fast_hot | 525 | 475 | 93.6 | 5.1 |
+
+With 200 samples, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0.28 dB to +0.12 dB at tt, and `make dcgain-corners` gives -0.30 dB to +0.12 dB at slow_cold and -0.28 dB to +0.13 dB at fast_hot. No sample lies outside -1 dB to 1 dB.
+
+### Series resistor
+
+`signoff sim signoff/biquad.toml ac --corner tt,slow_cold,fast_hot` on attempt 7 with each length of the series resistor (schematic, estimated wire loads):
+
+| Series resistor l (um) | bp_q at tt | function_typical at tt (dB) | Worst error over the three corners (dB) |
+|---|---|---|---|
+| none | 1.045 | 0.89 | 1.04 |
+| 3 | 1.025 | 0.45 | 0.61 |
+| 4, taken | 1.020 | 0.38 | 0.51 |
+| 5 | 1.015 | 0.42 | 0.50 |
+| 7.5 | 1.003 | 0.72 | 0.79 |
+| 10 | 0.992 | 1.08 | 1.14 |
+
+## Rows after the second repair
+
+`signoff run signoff/biquad.toml` on the schematic met every row. bp_q lies from 1.020 to 1.028, function_typical is 0.38 dB, function_corners 0.37 dB at worst, lp_thd -60.6 dBc at worst, gm0_loop_margin 57.6 degrees at worst, bias_startup 11.4 us at worst, power 77.8 uW and lp_dc_gain from -0.28 dB to +0.17 dB. Power did not change, since the resistors carry the mirror currents that already flowed.
