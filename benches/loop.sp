@@ -1,37 +1,33 @@
 gm0 active-resistor loop margin
+.param code=15
+.include $ROOT/cells/nb_wires.spice
 .include $ROOT/cells/nb_gm_fixed.spice
 .include $ROOT/cells/nb_gm_resistor.spice
 .include $ROOT/cells/nb_gm_tuned.spice
+.include $ROOT/cells/nb_core.spice
+.include $ROOT/benches/fixture.spice
+
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vcm}
-* tail reference from the constant-gm bias, as in nb_core
-Xbias vdd 0 vbn nb_bias
-Xreference1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference5 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference6 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference7 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xreference8 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm0 broken between its inn gates and v0
-Xgm0 cm inn v0 cm vbn vdd 0 nb_gm_resistor
-Vinject inn v0 dc 0 ac 0
-Iinject 0 inn dc 0 ac 0
-* loads of v0
-Xgm1 v0 cm cm cm cm cm cm vbn vdd 0 nb_gm_fixed
-Xgm2 cm cm cm cm v0 cm cm vbn vdd vdd vdd vdd 0 0 0 0 vdd 0 nb_gm_tuned
-Xgm3 cm cm cm cm v0 cm cm vbn vdd vdd vdd vdd 0 0 0 0 vdd 0 nb_gm_tuned
-Rsource v0 cm 10meg
-Cwire v0 0 50f
+Xbias vdd 0 ib nb_bias
+
+* code 15 through series resistance
+Venable enable_source 0 {vdd}
+Renable enable_source enable 10k
+Rdisable disable 0 10k
+
+* The loop is broken between V0SENSE, Gm0's inverting gates, and V0 outside the core, so Gm0's drawn poles stay in it.
+XCORE vdd 0 vcm iin v0sense ilp ihp ibp ibs iap ib enable enable enable enable disable disable disable disable nb_core
+Vinject v0sense iin dc 0 ac 0
+Iinject 0 v0sense dc 0 ac 0
+
 .control
 set num_threads=1
-save v0 inn Vinject#branch
+save iin v0sense Vinject#branch
 op
 * voltage injection
 alter @Vinject[acmag]=1
 ac dec 50 1e3 1e9
-let voltage_gain = -v(v0)/v(inn)
+let voltage_gain = -v(iin)/v(v0sense)
 * current injection
 alter @Vinject[acmag]=0
 alter @Iinject[acmag]=1
@@ -45,11 +41,11 @@ let crossover = 0
 meas ac crossover when loop_magnitude=1 fall=1
 if crossover > 0
   meas ac crossover_phase find loop_phase at=crossover
-  let phase_margin = 180 + crossover_phase
+  * The two integrators turn the phase by a whole turn below f0, so it is wrapped into one turn below zero.
+  let wrapped_phase = crossover_phase - 360*floor((crossover_phase + 360)/360)
+  let phase_margin = 180 + wrapped_phase
   let crossover_mhz = crossover/1e6
-  let dc_gain = loop_magnitude[0]
   echo "crossover_mhz = $&crossover_mhz"
-  echo "loop_dc_gain = $&dc_gain"
   echo "phase_margin_deg = $&phase_margin"
 else
   echo "no unity-gain crossing between 1 kHz and 1 GHz"
