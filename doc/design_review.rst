@@ -47,3 +47,19 @@ The plan was reviewed before design work by reading it against the specification
      - Serious
      - Headroom is checked at that crossing as well as at slow_cold, and the crossing is kept as two rows of the project's own.
      - tran and ac at slow_cold moved to 85 C (lp_thd_ss_hot, bp_q_ss_hot)
+   * - At code 0 Gm3's range is five unit tails, and the DC current that it must cancel at V0 had a sigma of 183 nA to 271 nA, so one sample in 200 at tt and one at slow_cold lost the low-pass output (gain below -100 dB) while the locked 40-sample row passed.
+     - Serious
+     - Every PMOS mirror device has its own res_high_po source resistor, with W/L raised so that the drop from VDD to DP does not grow, and the NMOS sink mirrors are larger. The range is now 5.0 to 5.5 sigma at tt, slow_cold and fast_hot (doc/notes/offset-code0.md).
+     - dcgain with 200 samples at tt (lp_dc_gain_200), make dcgain-corners at slow_cold and fast_hot, make offset
+   * - The mirror poles near 20 MHz lag each integrator by about 1.1 degrees at 100 kHz, which left function_typical at 0.72 dB of its 1 dB before layout, and the degenerated mirrors raised it to 0.89 dB.
+     - Moderate
+     - A res_high_po of w=1.41 l=4 in series with each MIM capacitor adds a lead that grows with frequency like the lag. function_typical and core_function must keep 0.2 dB of margin on the extracted core.
+     - ac at tt (function_typical), core at every corner (core_function)
+   * - Degeneration at an equal drop was said to halve a mirror's offset current, but 2I·ΔVth/(Vov + 2·Vr) gives 0.75 for that swap, which leaves 3.2 to 3.7 sigma.
+     - Serious
+     - Degeneration takes most of the drop, Gm0's mirrors are degenerated too, and the NMOS sinks are larger. The figure is measured, not taken from the formula.
+     - make offset at tt, slow_cold and fast_hot, dcgain with 200 samples (lp_dc_gain_200)
+   * - Long drawn rows sink the mirror poles, and a loop bench of schematic OTAs would read Gm0's phase margin 5 to 10 degrees optimistic.
+     - Serious
+     - Each OTA's units sit in a compact block fed from its centre, and Gm0's inverting gates come out of the core as V0SENSE, so the loop bench breaks the loop outside the extracted core.
+     - loop at every corner on the extracted core (gm0_loop_margin), ac and core (function_typical, core_function)
