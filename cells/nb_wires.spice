@@ -1,12 +1,3 @@
-.subckt nb_core_wires V0 V1 V2 VBN VSS
-* estimated wire loads of the core
-* These stand in for routing until the core is drawn, and leave with this instance.
-CV0 V0 VSS 50f
-CV1 V1 VSS 150f
-CV2 V2 VSS 150f
-CVBN VBN VSS 200f
-.ends nb_core_wires
-
 .subckt nb_top_wires ILP IHP IBP IBS IAP CODE0 CODE1 CODE2 CODE3 VSS
 * estimated wire loads of the output and code lines
 CLP ILP VSS 200f
