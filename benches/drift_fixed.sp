@@ -1,9 +1,6 @@
 nerve-biquad drift at code 15 from a fixed bench bias current
 .param code=15
 .include $ROOT/cells/nb_wires.spice
-.include $ROOT/cells/nb_gm_fixed.spice
-.include $ROOT/cells/nb_gm_resistor.spice
-.include $ROOT/cells/nb_gm_tuned.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/benches/fixture.spice
 
@@ -12,7 +9,7 @@ nerve-biquad drift at code 15 from a fixed bench bias current
 Ibias vdd ib 0.995u
 Rbias vdd ib 100meg
 XDECODE vdd 0 code0 code1 code2 code3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 nb_decode
-XCORE vdd 0 vcm iin ilp ihp ibp ibs iap ib en0 en1 en2 en3 enb0 enb1 enb2 enb3 nb_core
+XCORE vdd 0 vcm iin iin ilp ihp ibp ibs iap ib en0 en1 en2 en3 enb0 enb1 enb2 enb3 nb_core
 XWIRES ilp ihp ibp ibs iap code0 code1 code2 code3 0 nb_top_wires
 Vdd vdd 0 {vdd}
 Iin reference input_source dc 0 ac 1

@@ -2,6 +2,11 @@ nerve-biquad dc current that gm3 must cancel at v0, code 0
 * Every input and output of the four transconductors sits at VCM, and each output that sets the DC state is read through its own source.
 * At DC, V1 moves until gm1's copy into it is zero and V2 until gm2's copy into it is zero, so
 * gm3 must supply o0 - (gm0/gm1) o1 + o2p + o2n + o3n into V0, each term the output current into VCM.
+.include $ROOT/cells/nb_unit.spice
+.include $ROOT/cells/nb_unit_fast.spice
+.include $ROOT/cells/nb_cascode_bias.spice
+.include $ROOT/cells/nb_ota.spice
+.include $ROOT/cells/nb_ota_single.spice
 .include $ROOT/cells/nb_gm_fixed.spice
 .include $ROOT/cells/nb_gm_resistor.spice
 .include $ROOT/cells/nb_gm_tuned.spice

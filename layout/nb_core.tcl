@@ -12,12 +12,16 @@ namespace eval nb_core {
     # The OTA-side nets come last, so the tracks of the nets between the units and the mirrors
     # sit next to the OTAs and their drops from the mirrors stay short.
     variable nets {
-        VSS VDD ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM V0SENSE
+        VSS VDD ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM
         ILP IHP IBP IBS IAP C2_TOP C3_TOP V1 V2 IIN
-        GM0_DP GM0_DN GM1_DP GM1_DN
-        GM2_DUMMY_P GM2_DUMMY_N GM3_DUMMY_P GM3_DUMMY_N GM2_DP GM2_DN GM3_DP GM3_DN
+        GM1_DP GM1_DN GM0_DP GM0_DN
+        GM3_DP GM3_DN GM3_DUMMY_P GM3_DUMMY_N GM2_DN GM2_DP GM2_DUMMY_P GM2_DUMMY_N
     }
     variable ports {VDD VSS VCM IIN V0SENSE ILP IHP IBP IBS IAP IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3}
+
+    # Both ends of the Gm0 loop leave the input array downwards, so V0 carries no track out to the core's side.
+    variable down_ports {IIN V0SENSE}
+    variable bottom_edge 0
 
     variable channel_bottom 0
     variable track_span [dict create]
@@ -187,6 +191,17 @@ proc nb_core::sideways {net layer x1 y1 x2 y2 side gutter_name} {
     }
     horizontal $net $y $x $edge
     via2 $x $y
+    if {$net in $nb_core::down_ports} {
+        variable bottom_edge
+        variable wire
+        vertical $net $x $bottom_edge $y
+        rect metal2 [expr {$x - $wire / 2}] $bottom_edge [expr {$x + $wire / 2}] [expr {$bottom_edge + 1}]
+        label $net c metal2
+        port make
+        if {$net ni $nb_core::nets} {
+            return
+        }
+    }
     vertical $net $x $y [track $net]
     land $net $x
 }
@@ -216,12 +231,15 @@ proc nb_core::tracks {} {
     variable wire
     dict for {net span} $track_span {
         lassign $span low high
-        if {$net in $ports} {
+        if {$net in $ports && $net ni $nb_core::down_ports} {
             set low $left_edge
         }
         horizontal $net [track $net] $low [expr {$high + 0.25}]
     }
     foreach net $ports {
+        if {$net in $nb_core::down_ports} {
+            continue
+        }
         if {![dict exists $track_span $net]} {
             error "port $net reaches no block"
         }
@@ -331,6 +349,7 @@ proc nb_core::draw {} {
     variable gutter_next
     variable escape_next
     variable left_edge
+    variable bottom_edge
 
     # blocks
     set tuned [nb_units_tuned_array]
@@ -349,32 +368,34 @@ proc nb_core::draw {} {
 
     # lower row: unit arrays, series resistors and capacitors, tops level under the channel
     set row_top [expr {max($tuned_height, $cap_height)}]
-    set tuned_x 30
-    set fast_x [expr {$tuned_x + $tuned_width + 17}]
-    set resistor_x [expr {$fast_x + $fast_width + 10}]
+    set fast_x 90
+    set tuned_x [expr {$fast_x + $fast_width + 17}]
+    set resistor_x [expr {$tuned_x + $tuned_width + 17}]
     set cap_x [expr {$resistor_x + 16}]
     set channel_bottom [expr {$row_top + $gap}]
     set upper_row [expr {[channel_top] + $gap}]
     set left_edge 0
+    set bottom_edge [expr {$row_top - max($tuned_height, $cap_height)}]
 
     place $tuned tuned_array $tuned_x [expr {$row_top - $tuned_height}]
     place $fast fast_array $fast_x [expr {$row_top - $fast_height}]
     place $capacitors capacitor_array $cap_x [expr {$row_top - $cap_height}]
 
     # upper row: the four OTAs over their units
-    # Each OTA's mirror-side pins stand clear of the unit pins below them, so the drops never share a column.
-    set gm2_x [expr {$tuned_x - 10}]
+    # Gm0 and Gm2 stand over their units with DP on the units' DP column, Gm1 and Gm3 beside them.
+    # Where a drop from an OTA shares a column with a drop from the units, its track lies above the other's.
+    set gm0_x [expr {$fast_x + 20.155 - 29.0}]
+    set gm1_x [expr {$gm0_x - $ota_width - 10}]
+    set gm2_x [expr {$tuned_x + 34.275 - 26.25}]
     set gm3_x [expr {$gm2_x + $ota_width + 11}]
-    set gm0_x [expr {$gm3_x + $ota_width + 10}]
-    set gm1_x [expr {$gm0_x + $single_width + 8}]
     place $ota gm2_ota $gm2_x $upper_row
     place $ota gm3_ota $gm3_x $upper_row
     place $single gm0_ota $gm0_x $upper_row
     place $ota gm1_ota $gm1_x $upper_row
 
     # gutters, each stepping away from its block
-    dict set gutter_next tuned_right [list [expr {$tuned_x + $tuned_width + 1.5}] 1]
-    dict set gutter_next fast_right [list [expr {$fast_x + $fast_width + 1.5}] 1]
+    dict set gutter_next tuned_left [list [expr {$tuned_x - 1.5}] -1]
+    dict set gutter_next fast_left [list [expr {$fast_x - 1.5}] -1]
     dict set gutter_next cap_left [list [expr {$cap_x - 1.5}] -1]
     foreach {name x width} [list gm2 $gm2_x $ota_width gm3 $gm3_x $ota_width gm0 $gm0_x $single_width gm1 $gm1_x $ota_width] {
         dict set gutter_next ${name}_left [list [expr {$x - 1.5}] -1]
@@ -385,9 +406,9 @@ proc nb_core::draw {} {
 
     # unit arrays and capacitors
     below [pins [nb_units_pins $tuned] $tuned_x [expr {$row_top - $tuned_height}] $tuned_width $tuned_height {}] \
-        {left tuned_right right tuned_right both right}
+        {left tuned_left right tuned_left both left}
     below [pins [nb_units_pins $fast] $fast_x [expr {$row_top - $fast_height}] $fast_width $fast_height {}] \
-        {left fast_right right fast_right both right}
+        {left fast_left right fast_left both left}
     below [pins [cap_pins] $cap_x [expr {$row_top - $cap_height}] $cap_width $cap_height {V1 C2_TOP V2 C3_TOP}] \
         {left cap_left right cap_left both left}
     series_resistor series_c2 $resistor_x [expr {$row_top - 8}] V1 C2_TOP
@@ -408,7 +429,7 @@ proc nb_core::draw {} {
     }
 
     # channel tracks and ports
-    set left_edge [expr {[lindex [dict get $gutter_next gm2_left] 0] - 2}]
+    set left_edge [expr {[lindex [dict get $gutter_next gm1_left] 0] - 2}]
     tracks
     select top cell
 }
