@@ -6,22 +6,28 @@ source [file join $layout_folder nb_ota.tcl]
 namespace eval nb_core {
     variable wire 0.5
     variable pitch 1.0
+    variable gutter_pitch 1.5
+    variable series_length 6
     variable gap 3.0
 
     # channel tracks, bottom up
-    # The OTA-side nets come last, so the tracks of the nets between the units and the mirrors
-    # sit next to the OTAs and their drops from the mirrors stay short.
+    # The outputs lie under the static code lines, away from V0 and the integrator nodes. A coupling of
+    # 1 fF from V0 into an output or into a Gm2 or Gm3 mirror node moves the low-pass output at 10 f0 by 0.4 dB.
+    # The mirror nodes of the tuned OTAs come last, next to the OTAs. Quiet nets part DP from DN.
     variable nets {
-        VSS VDD ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM
-        ILP IHP IBP IBS IAP C2_TOP C3_TOP V1 V2 IIN
-        GM1_DP GM1_DN GM0_DP GM0_DN
-        GM3_DP GM3_DN GM3_DUMMY_P GM3_DUMMY_N GM2_DN GM2_DP GM2_DUMMY_P GM2_DUMMY_N
+        VSS VDD ILP IHP IBP IBS IAP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0
+        IIN V1 C2_TOP C3_TOP V2
+        GM1_DP IB GM1_DN GM0_DP VCM GM0_DN
+        GM3_DP GM3_DUMMY_P GM3_DN GM3_DUMMY_N GM2_DUMMY_N GM2_DP GM2_DUMMY_P GM2_DN
     }
     variable ports {VDD VSS VCM IIN V0SENSE ILP IHP IBP IBS IAP IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3}
 
     # Both ends of the Gm0 loop leave the input array downwards, so V0 carries no track out to the core's side.
     variable down_ports {IIN V0SENSE}
     variable bottom_edge 0
+
+    # V0 leaves Gm2 and Gm3 on the side away from the low-pass output.
+    variable escape_side [dict create IIN left]
 
     variable channel_bottom 0
     variable track_span [dict create]
@@ -130,9 +136,9 @@ proc nb_core::land {net x} {
 
 proc nb_core::gutter {name} {
     variable gutter_next
-    variable pitch
+    variable gutter_pitch
     lassign [dict get $gutter_next $name] x step
-    dict set gutter_next $name [list [expr {$x + $step * $pitch}] $step]
+    dict set gutter_next $name [list [expr {$x + $step * $gutter_pitch}] $step]
     return $x
 }
 
@@ -312,6 +318,9 @@ proc nb_core::above {pins gutters escape_name centre} {
             bottom {straight $net $layer $x1 $y1 $x2 $y2}
             top {
                 set toward [expr {($x1 + $x2) / 2.0 < $centre ? "left" : "right"}]
+                if {[dict exists $nb_core::escape_side $net]} {
+                    set toward [dict get $nb_core::escape_side $net]
+                }
                 around $net $layer $x1 $y1 $x2 $y2 $escape_name [dict get $gutters $toward]
             }
             left - right {sideways $net $layer $x1 $y1 $x2 $y2 $side [dict get $gutters $side]}
@@ -326,7 +335,7 @@ proc nb_core::above {pins gutters escape_name centre} {
 # series resistor of an integrator, its top end on the integrator node
 proc nb_core::series_resistor {instance x y top bottom} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 ${instance}_scratch w 1.41 l 4
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 ${instance}_scratch w 1.41 l $nb_core::series_length
     set cell [instance list celldef ${instance}_scratch]
     select cell ${instance}_scratch
     delete
@@ -335,11 +344,12 @@ proc nb_core::series_resistor {instance x y top bottom} {
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $instance
     select clear
-    via1 [expr {$x + 0.45}] [expr {$y + 3.0}]
-    via1 [expr {$x - 0.45}] [expr {$y - 3.0}]
-    vertical $top [expr {$x + 0.45}] [expr {$y + 3.0}] [track $top]
+    set end [expr {$nb_core::series_length / 2.0 + 1.0}]
+    via1 [expr {$x + 0.45}] [expr {$y + $end}]
+    via1 [expr {$x - 0.45}] [expr {$y - $end}]
+    vertical $top [expr {$x + 0.45}] [expr {$y + $end}] [track $top]
     land $top [expr {$x + 0.45}]
-    vertical $bottom [expr {$x - 0.45}] [expr {$y - 3.0}] [track $bottom]
+    vertical $bottom [expr {$x - 0.45}] [expr {$y - $end}] [track $bottom]
     land $bottom [expr {$x - 0.45}]
 }
 
@@ -369,7 +379,7 @@ proc nb_core::draw {} {
     # lower row: unit arrays, series resistors and capacitors, tops level under the channel
     set row_top [expr {max($tuned_height, $cap_height)}]
     set fast_x 90
-    set tuned_x [expr {$fast_x + $fast_width + 17}]
+    set tuned_x [expr {$fast_x + $fast_width + 24}]
     set resistor_x [expr {$tuned_x + $tuned_width + 17}]
     set cap_x [expr {$resistor_x + 16}]
     set channel_bottom [expr {$row_top + $gap}]
@@ -385,9 +395,9 @@ proc nb_core::draw {} {
     # Gm0 and Gm2 stand over their units with DP on the units' DP column, Gm1 and Gm3 beside them.
     # Where a drop from an OTA shares a column with a drop from the units, its track lies above the other's.
     set gm0_x [expr {$fast_x + 20.155 - 29.0}]
-    set gm1_x [expr {$gm0_x - $ota_width - 10}]
-    set gm2_x [expr {$tuned_x + 34.275 - 26.25}]
-    set gm3_x [expr {$gm2_x + $ota_width + 11}]
+    set gm1_x [expr {$gm0_x - $ota_width - 12}]
+    set gm2_x [expr {$tuned_x + 35.775 - 26.25}]
+    set gm3_x [expr {$gm2_x + $ota_width + 16}]
     place $ota gm2_ota $gm2_x $upper_row
     place $ota gm3_ota $gm3_x $upper_row
     place $single gm0_ota $gm0_x $upper_row

@@ -409,10 +409,12 @@ proc nb_units::top_pin {cell net x top} {
 
 namespace eval nb_units {
     # spine tracks, x from the tap strip
-    # DP and DN take the inner tracks. The dummy nets are cascode sources, whose poles lie far higher.
+    # Gm2 takes the right half and Gm3 the left, and a quiet dummy net stands beside each DP and DN track.
+    # A few fF between the mirror nodes of the two integrators leak the band-pass into the low-pass output,
+    # and between DP and DN of one OTA they count twice, since the two swing in opposite directions.
     variable tuned_spine {
-        GM2_DP 0.62 GM2_DN -0.62 GM3_DP 2.12 GM3_DN -2.12
-        GM2_DUMMY_P 3.42 GM2_DUMMY_N -3.42 GM3_DUMMY_P 4.62 GM3_DUMMY_N -4.62
+        GM2_DUMMY_P 0.62 GM3_DUMMY_P -0.62 GM2_DP 2.12 GM3_DP -2.12
+        GM2_DUMMY_N 3.42 GM3_DUMMY_N -3.42 GM2_DN 4.62 GM3_DN -4.62
     }
     variable tuned_gates {VCM 13.6 V1 15.1 V2 16.6}
     variable tuned_enables {VDD 22.6 EN0 23.2 EN1 23.8 EN2 24.4 EN3 25.0 ENB0 25.6 ENB1 26.2 ENB2 26.8 ENB3 27.4 VSS 28.0}
