@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
 
-.PHONY: sim check test generated noise offset dcgain-corners crossings signoff clean
+.PHONY: sim check layout plots test generated noise offset dcgain-corners crossings signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac --corner tt
@@ -9,7 +9,17 @@ sim:
 	signoff sim signoff/biquad.toml tran --corner tt
 	signoff sim signoff/biquad.toml power --corner tt
 
-check: generated test noise signoff
+check: layout generated test noise signoff
+
+# Magic draws the core from the kit's generators, and the GDS stays under build/.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/nb_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nb_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/nb_core.gds
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/nb_core.gds layout/nb_core.png 1200
 
 # regenerate the typed-out netlists and insist they match what is committed
 generated:

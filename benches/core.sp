@@ -3,6 +3,8 @@ nerve-biquad drawn core alone at code 15
 .include $ROOT/cells/nb_wires.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/benches/fixture.spice
+* The product's bias is part of this bench, not of the block judged, so that the core sees the current of each corner.
+.include $ROOT/cells/nb_bias.spice
 
 Vdd vdd 0 {vdd}
 Xbias vdd 0 ib nb_bias
