@@ -56,4 +56,37 @@ CASES = [
     {"name": "tran_no_bandpass", "bench": "tran", "params": {"bp_sign": 0}, "expect": {
         "worst_error_db": None, "lp_thd_dbc": None}},
     {"name": "tran_no_lowpass", "bench": "tran", "params": {"lp_sign": 0}, "expect": {"lp_thd_dbc": None}},
+
+    # code-0 range of Gm3, with the offset pushing one way
+    {"name": "range_known", "bench": "offset_range", "params": {"gm3_limit": "500n"}, "expect": {
+        "code0_range_source_na": (425, 500), "code0_range_sink_na": (425, 500)}},
+    {"name": "range_offset", "bench": "offset_range", "params": {"gm3_limit": "500n", "gm3_offset": "100n"}, "expect": {
+        "code0_range_source_na": (325, 400), "code0_range_sink_na": (525, 600)}},
+    {"name": "range_no_lowpass", "bench": "offset_range", "params": {"lp_sign": 0}, "expect": {
+        "code0_range_source_na": None, "code0_range_sink_na": None}},
+
+    # the DC current at V0, each output's sign and count
+    {"name": "offset_gm0", "bench": "offset", "stand_in": ["ideal_blocks.spice"],
+     "params": {"resistor_op1": "100n"}, "expect": {"code0_need_na": (99, 101)}},
+    {"name": "offset_gm1_sign", "bench": "offset", "stand_in": ["ideal_blocks.spice"],
+     "params": {"fixed_on1": "100n"}, "expect": {"code0_need_na": (-101, -99)}},
+    {"name": "offset_tuned_twice", "bench": "offset", "stand_in": ["ideal_blocks.spice"],
+     "params": {"tuned_on1": "50n", "tuned_op1": "-30n"}, "expect": {"code0_need_na": (69, 71)}},
+    {"name": "offset_no_gm3_output", "bench": "offset", "stand_in": ["ideal_blocks.spice"],
+     "edit": [("benches/offset.sp", "Vo3n o3n cm 0", "")], "expect": {"code0_need_na": None}},
+
+    # the drawn core's bench on the ideal biquad
+    {"name": "core_ideal", "bench": "core", "stand_in": ["ideal_top.spice", "ideal_core.spice"], "expect": {
+        "bp_f0_khz": (99.5, 100.5), "worst_error_db": (0, 0.05)}},
+    {"name": "core_no_bandpass", "bench": "core", "stand_in": ["ideal_top.spice", "ideal_core.spice"],
+     "params": {"bp_sign": 0}, "expect": {"worst_error_db": None}},
+
+    # Gm0 loop margin with one known pole, and with no loop at all
+    {"name": "loop_one_pole", "bench": "loop", "stand_in": ["ideal_loop_core.spice"], "expect": {
+        "crossover_mhz": (1.95, 2.05), "phase_margin_deg": (88.5, 90.5)}},
+    {"name": "loop_two_poles", "bench": "loop", "stand_in": ["ideal_loop_core.spice"],
+     "params": {"loop_pole": "2meg"}, "expect": {
+        "crossover_mhz": (1.52, 1.62), "phase_margin_deg": (50.8, 52.8)}},
+    {"name": "loop_no_gain", "bench": "loop", "stand_in": ["ideal_loop_core.spice"],
+     "params": {"loop_gm": "1p"}, "expect": {"phase_margin_deg": None}},
 ]

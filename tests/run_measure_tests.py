@@ -8,14 +8,14 @@ import sys
 from measure_cases import CASES
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-STAND_IN = ROOT / "tests/cases/ideal_top.spice"
+CASE_FOLDER = ROOT / "tests/cases"
 KNOWN_MISSES = ROOT / "tests/known_misses"
 WORK = ROOT / "build/tests"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 def stand_in(case, folder):
-    text = STAND_IN.read_text()
+    text = "\n".join((CASE_FOLDER / name).read_text() for name in case.get("stand_in", ["ideal_top.spice"]))
     for key, value in case.get("params", {}).items():
         text, count = re.subn(rf"\b{key}=[^ \n]+", f"{key}={value}", text, count=1)
         if count != 1:
@@ -26,8 +26,14 @@ def stand_in(case, folder):
 
 
 def deck(case, folder, cell_file):
-    text = (ROOT / "benches" / f"{case['bench']}.sp").read_text()
+    bench_file = f"benches/{case['bench']}.sp"
+    text = (ROOT / bench_file).read_text()
     for included, old, new in case.get("edit", []):
+        if included == bench_file:
+            if old not in text:
+                raise ValueError(f"{case['name']}: {included} has no '{old}'")
+            text = text.replace(old, new)
+            continue
         source = (ROOT / included).read_text()
         if old not in source:
             raise ValueError(f"{case['name']}: {included} has no '{old}'")
