@@ -4,6 +4,7 @@ source [file join $layout_folder nb_cap.tcl]
 source [file join $layout_folder nb_ota.tcl]
 
 namespace eval nb_core {
+    namespace import ::geometry::um ::geometry::rect
     variable wire 0.5
     variable pitch 1.0
     variable gutter_pitch 1.5
@@ -38,15 +39,7 @@ namespace eval nb_core {
     variable blocks {}
 }
 
-proc nb_core::um {value} {
-    return "[format %.3f $value]um"
-}
 
-proc nb_core::rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc nb_core::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -375,6 +368,7 @@ proc nb_core::draw {} {
 
     load nb_core
     box values 0 0 0 0
+    set geometry::origin {0 0}
 
     # lower row: unit arrays, series resistors and capacitors, tops level under the channel
     set row_top [expr {max($tuned_height, $cap_height)}]

@@ -1,5 +1,8 @@
+source [file join [file dirname [info script]] geometry.tcl]
+
 namespace eval nb_ota {
-    variable origin {0 0}
+    namespace import ::geometry::*
+    namespace upvar ::geometry origin origin
     variable devices [dict create]
     variable pins [dict create]
 
@@ -51,32 +54,6 @@ namespace eval nb_ota {
             }
         }
     }
-}
-
-# geometry helpers
-
-proc nb_ota::um {value} {
-    return "[format %.3f $value]um"
-}
-
-proc nb_ota::rect {layer x1 y1 x2 y2} {
-    variable origin
-    lassign $origin ox oy
-    box values [um [expr {min($x1, $x2) + $ox}]] [um [expr {min($y1, $y2) + $oy}]] \
-        [um [expr {max($x1, $x2) + $ox}]] [um [expr {max($y1, $y2) + $oy}]]
-    paint $layer
-}
-
-proc nb_ota::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc nb_ota::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc nb_ota::stack {x y} {

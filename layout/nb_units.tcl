@@ -1,5 +1,8 @@
+source [file join [file dirname [info script]] geometry.tcl]
+
 namespace eval nb_units {
-    variable origin {0 0}
+    namespace import ::geometry::*
+    namespace upvar ::geometry origin origin
     variable devices [dict create]
     variable pins [dict create]
 
@@ -40,37 +43,13 @@ namespace eval nb_units {
     variable fast_gate_label_x 3.0
 }
 
-# geometry helpers
-
-proc nb_units::um {value} {
-    return "[format %.3f $value]um"
-}
-
-proc nb_units::rect {layer x1 y1 x2 y2} {
-    variable origin
-    lassign $origin ox oy
-    box values [um [expr {min($x1, $x2) + $ox}]] [um [expr {min($y1, $y2) + $oy}]] \
-        [um [expr {max($x1, $x2) + $ox}]] [um [expr {max($y1, $y2) + $oy}]]
-    paint $layer
-}
-
 proc nb_units::label_rect {text layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $text c $layer
     port make
 }
 
-proc nb_units::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
 
-proc nb_units::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 # gate contact up to metal2
 proc nb_units::gate_tap {x y {with_via 1}} {
@@ -139,15 +118,7 @@ proc nb_units::device {kind} {
 # Generated devices have their origin at the centre of the gate in x and 0.155 um
 # above (top contact) or below (bottom contact) the centre of the diffusion in y.
 proc nb_units::place {kind instance x y {orientation ""}} {
-    variable origin
-    lassign $origin ox oy
-    set parent [list [um [expr {$x + $ox}]] [um [expr {$y + $oy}]]]
-    if {$orientation eq ""} {
-        getcell [device $kind] child 0 0 parent {*}$parent
-    } else {
-        getcell [device $kind] $orientation child 0 0 parent {*}$parent
-    }
-    identify $instance
+    place_cell [device $kind] $instance $x $y $orientation
 }
 
 proc nb_units::place_cell {cell instance x y {orientation ""}} {

@@ -27,7 +27,9 @@ for properties in view.each_layer():
         properties.frame_color = int(shown[key][1:], 16)
         properties.dither_pattern = 5
 
-view.zoom_fit()
-box = view.box()
+cellview = view.active_cellview()
+box = cellview.cell.dbbox()
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box.enlarged(2, 2))
 view.save_image(target, width, height)
