@@ -26,7 +26,15 @@ The figures are the sums of the capacitors on each net in the netlist that `sign
 | DUMMY_P | | | 25.6 | 39.0 |
 | DUMMY_N | | | 28.8 | 39.7 |
 
-Every sink node meets the 15 fF budget. No DP or DN node does. Each array holds about 15 fF on its spine and each OTA about 10 fF on its mirror gates before any channel wiring, so the budget cannot be met with one shared spine for twenty units. The lag beyond it is cancelled by the series resistors (below). V0 carries 126.8 fF on IIN and 52.7 fF on V0SENSE, V1 218.3 fF and V2 200.6 fF, and C2_TOP and C3_TOP 188.9 fF and 198.8 fF. The parasitic capacitance of each integrator node is about 2% of C, and the two differ by 0.04% of C.
+Every sink node meets the 15 fF budget. No DP or DN node does, after three floorplans.
+
+| Floorplan | Gm0 DP, DN | Gm1 DP, DN | Gm2 DP, DN | Gm3 DP, DN |
+|---|---|---|---|---|
+| 1: OTAs in a row over the tuned array, fast array between | 31.4, 30.9 | 42.7, 40.7 | 34.3, 33.0 | 38.6, 39.4 |
+| 2: Gm0 and Gm2 over their units with DP on the spine's column | 23.4, 21.9 | 35.8, 34.5 | 31.0, 31.5 | 39.9, 43.5 |
+| 3, taken: as 2, with each integrator on its own half of the spine | 23.4, 22.1 | 35.0, 35.5 | 31.3, 34.3 | 41.5, 48.6 |
+
+Each array holds about 15 fF on its spine and each OTA about 10 fF on its mirror gates before any channel wiring, so the budget cannot be met with one shared spine for twenty units. The lag beyond it is cancelled by the series resistors (below). V0 carries 126.8 fF on IIN and 52.7 fF on V0SENSE, V1 218.3 fF and V2 200.6 fF, and C2_TOP and C3_TOP 188.9 fF and 198.8 fF. The parasitic capacitance of each integrator node is about 2% of C, and the two differ by 0.04% of C.
 
 ## Failures met while drawing
 
