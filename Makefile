@@ -50,7 +50,8 @@ crossings:
 	mkdir -p build/crossings
 	cat signoff/biquad.limits.toml tests/cases/crossing_corners.toml > build/crossings/biquad.limits.toml
 	sed 's#signoff/biquad.limits.toml#build/crossings/biquad.limits.toml#' signoff/biquad.toml > build/crossings/biquad.toml
-	signoff sim build/crossings/biquad.toml ac tran startup dcgain --corner $(CROSSINGS) --samples 40 --out build/crossings/run
+	signoff sim build/crossings/biquad.toml ac tran startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim build/crossings/biquad.toml dcgain --corner $(CROSSINGS) --samples 40 --out build/crossings/mismatch
 
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -53,7 +53,7 @@ The plan was reviewed before design work by reading it against the specification
      - dcgain with 200 samples at tt (lp_dc_gain_200), make dcgain-corners at slow_cold and fast_hot, make offset
    * - The mirror poles near 20 MHz lag each integrator by about 1.1 degrees at 100 kHz, which left function_typical at 0.72 dB of its 1 dB before layout, and the degenerated mirrors raised it to 0.89 dB.
      - Moderate
-     - A res_high_po of w=1.41 l=4 in series with each MIM capacitor adds a lead that grows with frequency like the lag. function_typical and core_function must keep 0.2 dB of margin on the extracted core.
+     - A res_high_po in series with each MIM capacitor adds a lead that grows with frequency like the lag, l=4 for the schematic and l=6 for the drawn core's wiring. On the extracted core function_typical is 0.48 dB and core_function at most 0.62 dB, so both keep at least 0.38 dB of margin.
      - ac at tt (function_typical), core at every corner (core_function)
    * - Degeneration at an equal drop was said to halve a mirror's offset current, but 2I·ΔVth/(Vov + 2·Vr) gives 0.75 for that swap, which leaves 3.2 to 3.7 sigma.
      - Serious

@@ -47,7 +47,7 @@ CASES = [
 
     # missing or broken inputs must give no figure
     {"name": "ac_no_bandpass", "bench": "ac", "params": {"bp_sign": 0}, "expect": {
-        "bp_f0_khz": None, "bp_q": None}},
+        "bp_f0_khz": None, "bp_q": None, "worst_error_db": None}},
     {"name": "codes_no_bandpass", "bench": "codes", "params": {"bp_sign": 0}, "expect": {
         "f0_min_step_pct": None}},
     {"name": "drift_no_temperature_step", "bench": "drift", "edit": [("benches/drift_sweep.spice", "option temp=$temperature", "option temp=27")],
