@@ -61,5 +61,5 @@ The plan was reviewed before design work by reading it against the specification
      - make offset at tt, slow_cold and fast_hot, dcgain with 200 samples (lp_dc_gain_200)
    * - Long drawn rows sink the mirror poles, and a loop bench of schematic OTAs would read Gm0's phase margin 5 to 10 degrees optimistic.
      - Serious
-     - Each OTA's units sit in a compact block fed from its centre, and Gm0's inverting gates come out of the core as V0SENSE, so the loop bench breaks the loop outside the extracted core.
+     - Each OTA's units sit in a compact block fed from a central spine, and Gm0's inverting gates come out of the core as V0SENSE, so the loop bench breaks the loop outside the extracted core. The drawn DP and DN nodes still carry 22 fF to 49 fF against the 15 fF budget, so that budget stays in signoff/pending, and the series resistors cancel the extra lag.
      - loop at every corner on the extracted core (gm0_loop_margin), ac and core (function_typical, core_function)
