@@ -87,7 +87,7 @@ The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C
 
 signoff/core.toml ends with SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and core_function met at every corner. signoff/biquad.toml ends with SIGNOFF OPEN, because model_agreement waits for the model. The three planted faults are caught: a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, and a MIM column strapped to the other capacitor fails LVS.
 
-signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot. On the schematic with estimated wire loads, before the core was drawn, it gave -0.30 dB to +0.12 dB at slow_cold and -0.28 dB to +0.13 dB at fast_hot. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is printed by `make noise` at every corner.
+signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot, and on the drawn core it gave -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is printed by `make noise` at every corner.
 
 Rows not met and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
