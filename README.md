@@ -60,7 +60,7 @@ layout/nb_core.png is written by layout/plot.py (`make plots`). `signoff run sig
 
 ## Results
 
-The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` on the drawn core of this revision, with each row's worst corner shown. In every bench nb_core is the netlist that Magic extracted from build/layout/nb_core.gds, with capacitance only, and nb_bias and nb_decode are their schematics. signoff marks the biquad rows "met on the schematic" for that reason, since the bias and the decode are not drawn.
+The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them in a fresh clone of commit bf93a82, with each row's worst corner shown. In every bench nb_core is the netlist that Magic extracted from build/layout/nb_core.gds, with capacitance only, and nb_bias and nb_decode are their schematics. signoff marks the biquad rows "met on the schematic" for that reason, since the bias and the decode are not drawn.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
@@ -87,7 +87,7 @@ The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C
 
 signoff/core.toml ends with SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and core_function met at every corner. signoff/biquad.toml ends with SIGNOFF OPEN, because model_agreement waits for the model. The three planted faults are caught: a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, and a MIM column strapped to the other capacitor fails LVS.
 
-signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot, and on the drawn core it gave -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is printed by `make noise` at every corner.
+signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot, and on the drawn core it gave -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 2.5 nA rms at tt, 2.2 nA rms at slow_cold and 3.0 nA rms at fast_hot (`make noise` in the same CI run, extracted core).
 
 Rows not met and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
