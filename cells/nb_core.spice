@@ -9,8 +9,9 @@ XGM1 IIN VCM IBS IAP V1 IHP VCM IB VDD VSS nb_gm_fixed
 * integrators
 XGM2 VCM V1 V2 IBP IIN IAP VCM IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned
 XGM3 V2 VCM IBS IAP IIN ILP VCM IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned
+
 * series resistors
-* Their lead cancels the mirror poles' lag in each integrator.
+* Their lead cancels the mirror poles' lag in each integrator, at the length that the drawn core's wiring needs.
 XR2 V1 C2_TOP VSS sky130_fd_pr__res_high_po_1p41 l=6
 XR3 V2 C3_TOP VSS sky130_fd_pr__res_high_po_1p41 l=6
 XC2 C2_TOP VSS nb_cap
