@@ -39,8 +39,6 @@ namespace eval nb_core {
     variable blocks {}
 }
 
-
-
 proc nb_core::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -278,6 +276,17 @@ proc nb_core::pins {pins x y width height rename} {
     return $found
 }
 
+# the middle of a named pin along x
+proc nb_core::pin_x {pins net} {
+    foreach pin $pins {
+        lassign $pin name layer x1 y1 x2 y2
+        if {$name eq $net} {
+            return [expr {($x1 + $x2) / 2.0}]
+        }
+    }
+    error "no pin $net"
+}
+
 proc nb_core::cap_pins {} {
     set found {}
     dict for {net pin} [nb_cap_pins] {
@@ -379,7 +388,7 @@ proc nb_core::draw {} {
     set channel_bottom [expr {$row_top + $gap}]
     set upper_row [expr {[channel_top] + $gap}]
     set left_edge 0
-    set bottom_edge [expr {$row_top - max($tuned_height, $cap_height)}]
+    set bottom_edge 0
 
     place $tuned tuned_array $tuned_x [expr {$row_top - $tuned_height}]
     place $fast fast_array $fast_x [expr {$row_top - $fast_height}]
@@ -387,10 +396,9 @@ proc nb_core::draw {} {
 
     # upper row: the four OTAs over their units
     # Gm0 and Gm2 stand over their units with DP on the units' DP column, Gm1 and Gm3 beside them.
-    # Where a drop from an OTA shares a column with a drop from the units, its track lies above the other's.
-    set gm0_x [expr {$fast_x + 20.155 - 29.0}]
+    set gm0_x [expr {$fast_x + [pin_x [nb_units_pins $fast] GM0_DP] - [pin_x [nb_ota_pins $single] DP]}]
     set gm1_x [expr {$gm0_x - $ota_width - 12}]
-    set gm2_x [expr {$tuned_x + 35.775 - 26.25}]
+    set gm2_x [expr {$tuned_x + [pin_x [nb_units_pins $tuned] GM2_DP] - [pin_x [nb_ota_pins $ota] DP]}]
     set gm3_x [expr {$gm2_x + $ota_width + 16}]
     place $ota gm2_ota $gm2_x $upper_row
     place $ota gm3_ota $gm3_x $upper_row
