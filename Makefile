@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
 
-.PHONY: sim check layout plots test generated noise offset dcgain-corners crossings signoff clean
+.PHONY: sim check layout plots test generated noise offset dcgain-corners crossings model-records signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac --corner tt
@@ -18,7 +18,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nb_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s build/layout/nb_core.gds
 
-plots: layout
+# The datasheet's plots read the data that make datasheet-data leaves under build/datasheet.
+plots: layout datasheet-plots
 	$(PYTHON_EXE) layout/plot.py build/layout/nb_core.gds layout/nb_core.png 1200
 
 # regenerate the typed-out netlists and insist they match what is committed
@@ -28,7 +29,8 @@ generated:
 	python3 cells/gen_nb_bias.py
 	git diff --exit-code -- $(GENERATED)
 
-test:
+test: model-test linearity-test datasheet-test
+	python3 tests/model_bench_tests.py
 	python3 tests/run_measure_tests.py
 
 # The noise estimate gates nothing, so no row makes signoff run it.
@@ -53,8 +55,15 @@ crossings:
 	signoff sim build/crossings/biquad.toml ac tran startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim build/crossings/biquad.toml dcgain --corner $(CROSSINGS) --samples 40 --out build/crossings/mismatch
 
+# f0 at every code from -40 C to 85 C, the five responses and THD against amplitude on the model,
+# recorded in doc/notes/model.md
+model-records:
+	signoff sim signoff/biquad.toml model_records --corner tt,slow_cold,fast_hot -j 3 --out build/model_records
+
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
+
+include model/Makefile.inc benches/linearity.mk doc/datasheet.mk

@@ -12,6 +12,16 @@ Iin reference input_source dc 0 ac 1
 .control
 set num_threads=1
 noise v(lp_load, reference) iin dec 20 1k 1meg
+
+* densities at 10 kHz and 100 kHz, points 20 and 40 of the sweep
+setplot noise1
+if abs(frequency[20] - 10e3) < 1 and abs(frequency[40] - 100e3) < 1
+  let lp_density_pa_10khz = 1e12*onoise_spectrum[20]/10e3
+  let lp_density_pa_100khz = 1e12*onoise_spectrum[40]/10e3
+  echo "lp_density_pa_10khz = $&lp_density_pa_10khz"
+  echo "lp_density_pa_100khz = $&lp_density_pa_100khz"
+end
+
 setplot noise2
 * The figure is an estimate from .noise over the 10 kOhm nominal load, and gates nothing.
 let lp_noise_na_rms = 1e9*onoise_total/10e3

@@ -22,7 +22,7 @@ The plan was reviewed before design work by reading it against the specification
    * - The 3% agreement of the model had no budget. Capacitance outside the block simulations and excess phase could move the core's f0 by more than 5% against the model.
      - Serious
      - The model takes C2 and C3 from the extracted core and each integrator's excess phase from the OTA simulation at the same corner. What it still leaves out is budgeted at 1.5%.
-     - model at every corner (model_agreement), not built yet
+     - model at every corner (model_agreement, 0.29 % to 0.51 %)
    * - With idle tails dumped to VDD, the loads and mirrors of Gm3 carry a quarter of their current at code 0, and the low-pass gain mismatch grows to about 1.5 dB at 3 sigma.
      - Serious
      - Idle tails are steered into a dummy pair per unit whose gates sit at VCM and whose drains join the load mirror drains below the cascodes, so every code carries the same mirror current. The gain bench runs at code 0, where the output mirrors' offset currents also come nearest to Gm3's range.
@@ -63,3 +63,15 @@ The plan was reviewed before design work by reading it against the specification
      - Serious
      - Each OTA's units sit in a compact block fed from a central spine, and Gm0's inverting gates come out of the core as V0SENSE, so the loop bench breaks the loop outside the extracted core. The drawn DP and DN nodes still carry 22 fF to 49 fF against the 15 fF budget, so that budget stays in signoff/pending, and the series resistors cancel the extra lag.
      - loop at every corner on the extracted core (gm0_loop_margin), ac and core (function_typical, core_function)
+   * - The model could not produce the records assigned to it. With a constant Gm it has no distortion, so a THD sweep on it shows nothing where the transistors give -36 dBc at code 0. It had no term for the series resistor's lead, and a sum of extracted capacitors misses about 0.4 pF of Gm2 gate capacitance, about 2 % of f0 against the 1.5 % budget.
+     - Serious
+     - Each transconductor output is a table of its large-signal transfer from block simulations behind a first-order lag for its excess phase, and each integrator is that current into R + 1/(sC), with R and C taken from the AC admittance of V1 and V2 in the extracted core. The model's THD is compared with the transistor runs at codes 15 and 0 before any sweep relies on it (doc/notes/model.md).
+     - model at every corner (model_agreement), make model-test, make model-records
+   * - The code-0 offset budget ignored the signal. At code 0 Gm3's tail is 0.55 uA to 0.62 uA and the 0.3 uA tone takes about half of it, so with the offset sigma at a fifth of the range a part at 3 sigma steers Gm3 fully at the tone's peak.
+     - Serious
+     - The datasheet gives the usable input at each code as Gm3's tail less 3 sigma of the DC current at V0, 270 nA to 292 nA at code 0. With that current forced into V0 in either direction and a tone of the usable input, the low-pass output held at every corner on the extracted core.
+     - make linearity (forced-current check), doc/notes/linearity.md
+   * - The input range scales with the code, so the 0.3 uA tone gives -40.1 dBc at tt and -35.4 dBc at fast_hot at code 0, against -60.5 dBc or better at code 15. The specification sets THD at code 15 only.
+     - Moderate
+     - No circuit change, since the range follows from running every pair at one overdrive. The datasheet gives THD at 0.3 uA and the input for -40 dBc at codes 0, 5, 10 and 15 at every corner (239 nA to 328 nA at code 0).
+     - make linearity on the extracted core, doc/notes/linearity.md

@@ -89,4 +89,28 @@ CASES = [
         "crossover_mhz": (1.52, 1.62), "phase_margin_deg": (50.8, 52.8)}},
     {"name": "loop_no_gain", "bench": "loop", "stand_in": ["ideal_loop_core.spice"],
      "params": {"loop_gm": "1p"}, "expect": {"phase_margin_deg": None}},
+
+    # datasheet decks: the written responses, and f0 against temperature with the worst end hot or cold
+    {"name": "responses_ideal", "bench": "responses", "expect": {
+        "bp_f0_khz_code0": (24.8, 25.2), "bp_f0_khz_code15": (99.5, 100.5),
+        "bp_peak_db_code15": (-0.05, 0.05), "lp_1khz_db_code15": (-0.05, 0.05)}},
+    {"name": "responses_no_bandpass", "bench": "responses", "params": {"bp_sign": 0}, "expect": {
+        "bp_f0_khz_code0": None, "bp_f0_khz_code15": None}},
+    {"name": "temperature_ideal", "bench": "temperature", "expect": {"f0_change_worst_pct": (0, 0.05)}},
+    {"name": "temperature_hot", "bench": "temperature", "params": {"tc_hot": 0.002}, "expect": {
+        "f0_change_worst_pct": (11.3, 11.9)}},
+    {"name": "temperature_cold", "bench": "temperature", "params": {"tc_cold": 0.002}, "expect": {
+        "f0_change_worst_pct": (13.1, 13.7)}},
+    {"name": "temperature_fixed_hot", "bench": "temperature_fixed",
+     "stand_in": ["ideal_top.spice", "ideal_core.spice", "ideal_decode.spice"], "params": {"tc_hot": 0.002},
+     "expect": {"f0_change_worst_pct": (11.3, 11.9)}},
+    {"name": "temperature_no_step", "bench": "temperature",
+     "edit": [("benches/temperature_sweep.spice", "option temp=$temperature", "option temp=27")],
+     "expect": {"f0_change_worst_pct": None}},
+    {"name": "temperature_no_bandpass", "bench": "temperature", "params": {"bp_sign": 0}, "expect": {
+        "f0_change_worst_pct": None}},
+
+    # noise of the ideal filter: the 10 kOhm load's own thermal noise, 1.29 pA/sqrt(Hz) at 27 C
+    {"name": "noise_ideal", "bench": "noise", "expect": {
+        "lp_density_pa_10khz": (1.25, 1.33), "lp_density_pa_100khz": (1.25, 1.33)}},
 ]

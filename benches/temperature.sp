@@ -1,0 +1,18 @@
+nerve-biquad centre frequency against temperature at code 15 with the constant-gm bias
+.param code=15
+.include $ROOT/cells/nb_wires.spice
+.include $ROOT/cells/nb_core.spice
+.include $ROOT/cells/nb_top.spice
+.include $ROOT/benches/fixture.spice
+
+XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 nb_top
+
+Vdd vdd 0 {vdd}
+Iin reference input_source dc 0 ac 1
+
+* lone resistor that shows the temperature steps
+Vprobe probe 0 0.5
+XRPROBE probe 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+
+.include $ROOT/benches/temperature_sweep.spice
+.end

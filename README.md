@@ -2,7 +2,7 @@
 
 nerve-biquad is a current-mode OTA-C biquad on SKY130 (sky130A) for the bioimpedance channel of a wearable patch chip. One current input gives five simultaneous current outputs (low-pass, high-pass, band-pass, band-stop and all-pass). A static 4-bit code selects the centre frequency from 25 kHz to 100 kHz in 16 steps, and a constant-gm bias on one res_high_po resistor keeps it within ±15% of its 27 C value from -40 C to 85 C without trim. Q is 1 and the pass-band gain is 1.
 
-The core (the four OTAs, their pair units, the series resistors and both capacitors) is drawn in Magic and passes DRC and LVS, and every bench simulates its extracted netlist. The bias and the code decode stay schematic, as the specification sets.
+The core (the four OTAs, their pair units, the series resistors and both capacitors) is drawn in Magic and passes DRC and LVS, and every bench simulates its extracted netlist. The bias and the code decode stay schematic, as the specification sets. The datasheet is doc/datasheet.md.
 
 ## Design
 
@@ -83,34 +83,41 @@ The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C
 | lp_dc_gain_200 (low-pass gain at code 0 in each of 200 samples) | -1 dB to 1 dB | -0.24 dB to 0.16 dB | tt |
 | lp_thd_ss_hot (ss, 1.6 V, 85 C, low resistance) | at most -40 dBc | -68.3 dBc | slow_cold at 85 C |
 | bp_q_ss_hot (ss, 1.6 V, 85 C, low resistance) | 0.88 to 1.12 | 1.032 | slow_cold at 85 C |
-| model_agreement | at most 3 % | not measured, the model is not built yet | |
+| model_agreement (band-pass f0 of the real-number model against the extracted core, code 15) | at most 3 % | 0.29 % to 0.51 % | fast_hot |
 
-signoff/core.toml ends with SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and core_function met at every corner. signoff/biquad.toml ends with SIGNOFF OPEN, because model_agreement waits for the model. The three planted faults are caught: a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, and a MIM column strapped to the other capacitor fails LVS.
+signoff/core.toml ends with SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and core_function met at every corner. signoff/biquad.toml ends with SIGNOFF PASS as well, with every row met at every corner. The four planted faults are caught: a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, the four-unit group of Gm2 and Gm3 enabled from bit 1 in the generator, its netlist and the layout alike (so LVS still matches, and the model's block simulations see it too) fails f0_monotonic, and a MIM column strapped to the other capacitor fails LVS.
 
 signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot, and on the drawn core it gave -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 2.5 nA rms at tt, 2.2 nA rms at slow_cold and 3.0 nA rms at fast_hot (`make noise` in the same CI run, extracted core).
 
-Rows not met and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
+The real-number model (model/nb_biquad.sv) agrees with the extracted core's band-pass f0 within 0.51 % at every corner, against the 1.5 % that its budget allows, and its records over code, temperature and amplitude are in doc/notes/model.md. The datasheet, doc/datasheet.md, gives the figures an IP user needs, with f0 against code, the five responses, f0 against temperature, linearity against code and the area.
+
+The only open item is the 15 fF wiring budget of the drawn DP and DN nodes, which is not a row of the specification. It stays in signoff/pending with its figures and reason, and CI prints it.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole filter at tt (ac, codes, tran and power) and prints its figures |
 | `make check` | draws the core, regenerates the generated netlists, runs the measurement tests, prints the noise estimate at every corner and runs `signoff run` on each configuration in signoff/ |
 | `make layout` | draws nb_core in Magic into build/layout/nb_core.gds |
-| `make plots` | writes layout/nb_core.png from the drawn core |
+| `make plots` | writes layout/nb_core.png from the drawn core, and the datasheet's plots from the data of `make datasheet-data` |
 | `make offset` | Gm3's code-0 range and the sigma of the DC current at V0, 200 samples at each corner |
 | `make dcgain-corners` | lp_dc_gain_200's 200 samples at slow_cold and fast_hot |
 | `make crossings` | the once-only runs at the crossings of tests/cases/crossing_corners.toml |
+| `make model-records` | f0 of the model at every code from -40 C to 85 C, its five responses and its THD against amplitude at every corner |
+| `make linearity` | low-pass THD against amplitude at codes 0, 5, 10 and 15, the input for -40 dBc and the usable input, on the extracted core |
+| `make datasheet-data` | the extracted-core runs behind the datasheet's tables and plots |
+| `make datasheet-plots` | the datasheet's plots in doc/plots/ from that data |
 
-The measurement tests (`python3 tests/run_measure_tests.py`) run the benches on ideal stand-ins with known answers (tests/cases/): nb_top, the core around it, the core's Gm0 loop with a known pole, and the transconductors with known output offsets.
+`make test` runs every test of the project's own measurements. The measurement tests (`python3 tests/run_measure_tests.py`) run the benches on ideal stand-ins with known answers (tests/cases/): nb_top, the core around it, the core's Gm0 loop with a known pole, and the transconductors with known output offsets. The linearity deck has its own cases on the same stand-ins (tests/linearity_cases.py), the model bench's arithmetic has known-answer cases (tests/model_bench_tests.py), the datasheet script tests itself on made-up data (`python3 doc/plots.py test`), and the model has a self-checking SystemVerilog testbench (model/tb_nb_biquad.sv, run by `make model-test` in Icarus).
 
 ## Documents
 
 | File | Contents |
 |---|---|
+| doc/datasheet.md | the datasheet: ports, operating conditions, measured characteristics, plots and area |
 | doc/design_review.rst | failing cases of the design review, their fixes and the runs that cover them |
 | doc/notes/ | each design failure met so far, with its cause and fix, and each attempt at a missed limit |
 | signoff/biquad.limits.toml, signoff/core.limits.toml | the specification's corners and limits (locked copies) |
