@@ -19,7 +19,7 @@ BLOCK_CELLS = [
     "cells/nb_unit.spice",
     "cells/nb_unit_fast.spice",
 ]
-MODEL_SOURCES = ["model/nb_biquad.sv", "model/nb_biquad_measure.sv"]
+MODEL_SOURCES = ["model/nb_biquad_paths.sv", "model/nb_biquad.sv", "model/nb_biquad_measure.sv"]
 
 PATHS = [
     "gm0_v0",

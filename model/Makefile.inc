@@ -27,8 +27,8 @@ endef
 model-test:
 	mkdir -p $(MODEL_WORK)
 	rm -f $(MODEL_WORK)/absent.params
-	$(call model_compile,nb_biquad_measure,model/nb_biquad.sv model/nb_biquad_measure.sv)
-	$(call model_compile,tb_nb_biquad,model/nb_biquad.sv model/nb_biquad_measure.sv model/tb_nb_biquad.sv)
+	$(call model_compile,nb_biquad_measure,model/nb_biquad_paths.sv model/nb_biquad.sv model/nb_biquad_measure.sv)
+	$(call model_compile,tb_nb_biquad,model/nb_biquad_paths.sv model/nb_biquad.sv model/nb_biquad_measure.sv model/tb_nb_biquad.sv)
 	vvp -n $(MODEL_BUILD)/tb_nb_biquad.vvp +work=$(MODEL_WORK)
 
 # loads that must fail

@@ -1,19 +1,14 @@
 module nb_biquad_measure;
 
+  import nb_biquad_paths::*;
+
   parameter bit STANDALONE = 1;
 
-  localparam int OUTPUTS = 5;
-  localparam int LP = 0;
-  localparam int HP = 1;
-  localparam int BP = 2;
-  localparam int BS = 3;
-  localparam int AP = 4;
   localparam int MAX_SAMPLES = 400000;
   localparam real MAX_TONE_STEPS = 2.0e7;
   localparam int MAX_FREQUENCIES = 1000;
   localparam int GRID = 41;
   localparam int HARMONICS = 10;
-  localparam real PI = 3.14159265358979323846;
   localparam real STEP_CURRENT = 1.0e-9;
   localparam real GOLDEN = 0.38196601125010515;
 

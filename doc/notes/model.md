@@ -15,7 +15,7 @@ benches/model.py is the command bench `model`. At its corner it runs three simul
 | Model | model/nb_biquad_measure.sv in Icarus | band-pass f0 and Q |
 | Core | benches/ac.sp on the extracted core | band-pass f0 and Q |
 
-The lag and the node values are taken at the f0 that the block transconductances and the node capacitances themselves give, never at the core's own f0. The node admittances hold the gate and wiring capacitance of V1 and V2 that a sum of MIM values misses, and the lead of the series resistors.
+The lag and the node values are taken at the f0 that the block transconductances and the node capacitances themselves give, never at the core's own f0. The node admittances hold the gate and wiring capacitance of V1 and V2 that a sum of MIM values misses, and the phase lead of the series resistors.
 
 `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` gave these parameters and figures.
 
