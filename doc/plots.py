@@ -429,6 +429,10 @@ def expect_failure(action, words):
     raise AssertionError("no failure")
 
 
+def drop_lines(path, start):
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith(start)) + "\n")
+
+
 def test_collect(folder):
     table, f0 = collect(folder)
     row = {entry["row"]: entry for entry in table}
@@ -460,8 +464,7 @@ def test_drift(folder):
 
 
 def test_missing_code(folder):
-    path = folder / "codes/spec/values.csv"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith('f0_at_code9,"fast_hot"')) + "\n")
+    drop_lines(folder / "codes/spec/values.csv", 'f0_at_code9,"fast_hot"')
     expect_failure(lambda: read_f0_codes(folder), "code 9 at fast_hot")
 
 
@@ -474,8 +477,7 @@ def test_garbled_value(folder):
 
 
 def test_missing_corner(folder):
-    path = folder / "characteristics/spec/values.csv"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith('lp_noise,"tt"')) + "\n")
+    drop_lines(folder / "characteristics/spec/values.csv", 'lp_noise,"tt"')
     expect_failure(lambda: collect(folder), "no lp_noise at tt")
 
 
@@ -505,8 +507,7 @@ def test_temperature_not_stepped(folder):
 
 
 def test_temperature_missing_point(folder):
-    path = folder / "temperature/spec/temperature_fixed/tt/f0_temperature.txt"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("60 ")) + "\n")
+    drop_lines(folder / "temperature/spec/temperature_fixed/tt/f0_temperature.txt", "60 ")
     expect_failure(lambda: read_drift(folder), "missing 60")
 
 
