@@ -60,7 +60,7 @@ layout/nb_core.png is written by layout/plot.py (`make plots`). `signoff run sig
 
 ## Results
 
-The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them in a fresh clone of commit 8822d0e, with HOME empty, in 7 min 32 s, with each row's worst corner shown. In every bench nb_core is the netlist that Magic extracted from build/layout/nb_core.gds, with capacitance only, and nb_bias and nb_decode are their schematics. signoff marks the biquad rows "met on the schematic" for that reason, since the bias and the decode are not drawn.
+The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` as `.ci/run` ran them in a fresh clone of commit 4992ba0, with HOME empty, in 8 min 25 s, with each row's worst corner shown. In every bench nb_core is the netlist that Magic extracted from build/layout/nb_core.gds, with capacitance only, and nb_bias and nb_decode are their schematics. signoff marks the biquad rows "met on the schematic" for that reason, since the bias and the decode are not drawn.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|

@@ -141,7 +141,7 @@ model/nb_biquad.sv is a real-number SystemVerilog model of all five outputs. It 
 | slow_cold | 130.97 | 131.48 | 0.39 | 1.020 | 1.033 |
 | fast_hot | 100.10 | 100.61 | 0.51 | 1.019 | 1.036 |
 
-These come from `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot`, and `signoff run signoff/biquad.toml` in the CI run of commit 8822d0e gave the same model_agreement figures. The model's records over code, temperature and amplitude are in doc/notes/model.md (`make model-records`). On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
+These come from `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot`, and `signoff run signoff/biquad.toml` in the CI run of commit 4992ba0 gave the same model_agreement figures. The model's records over code, temperature and amplitude are in doc/notes/model.md (`make model-records`). On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
 
 ## Area
 
