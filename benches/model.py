@@ -210,10 +210,15 @@ def compile_model(folder):
         raise BenchError("iverilog: " + (result.stdout + result.stderr).strip()[:400])
 
 
-def run_model(folder, parameter_file, arguments, wanted):
+def run_vvp(folder, parameter_file, arguments):
     result = subprocess.run(["vvp", "-n", "measure.vvp", f"+params={parameter_file.name}"] + arguments,
                             cwd=folder, capture_output=True, text=True)
     (folder / f"{parameter_file.stem}.model.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def run_model(folder, parameter_file, arguments, wanted):
+    result = run_vvp(folder, parameter_file, arguments)
     found = figures(result.stdout)
     if result.returncode != 0 or any(name not in found for name in wanted):
         raise BenchError(f"model on {parameter_file.name}: exit {result.returncode}, "
@@ -335,8 +340,7 @@ def records(env):
                                 f"{model['frequency'] / 1e3:.5f}")
             if temperature != corner_temperature:
                 continue
-            result = subprocess.run(["vvp", "-n", "measure.vvp", f"+params={parameter_file.name}", "+mode=response",
-                                     f"+frequencies={frequencies}"], cwd=work, capture_output=True, text=True)
+            result = run_vvp(work, parameter_file, ["+mode=response", f"+frequencies={frequencies}"])
             rows = [line.split() for line in result.stdout.splitlines() if line.startswith("response ")]
             if result.returncode != 0 or len(rows) != 5 * 81:
                 raise BenchError(f"model responses at code {code}: exit {result.returncode}, {len(rows)} lines")
