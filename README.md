@@ -87,9 +87,9 @@ The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C
 
 signoff/core.toml ends with SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and core_function met at every corner. signoff/biquad.toml ends with SIGNOFF PASS as well, with every row met at every corner. The four planted faults are caught: a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, the four-unit group of Gm2 and Gm3 enabled from bit 1 in the generator, its netlist and the layout alike (so LVS still matches, and the model's block simulations see it too) fails f0_monotonic, and a MIM column strapped to the other capacitor fails LVS.
 
-signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot, and on the drawn core it gave -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 2.5 nA rms at tt, 2.2 nA rms at slow_cold and 3.0 nA rms at fast_hot (`make noise` in the same CI run, extracted core).
+signoff draws the mismatch samples of lp_dc_gain and lp_dc_gain_200 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot, and on the drawn core, in a clone of commit 279f3d8, it gave -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.0 to 5.5 times the sigma of the DC current it must cancel at V0 at tt, slow_cold and fast_hot (`make offset`, schematic OTAs, doc/notes/offset-code0.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The integrated low-pass output noise from 1 kHz to 1 MHz, an estimate from .noise that gates nothing, is 2.5 nA rms at tt, 2.2 nA rms at slow_cold and 3.0 nA rms at fast_hot (`make noise` in the same CI run, extracted core).
 
-The real-number model (model/nb_biquad.sv) agrees with the extracted core's band-pass f0 within 0.51 % at every corner, against the 1.5 % that its budget allows, and its records over code, temperature and amplitude are in doc/notes/model.md. The datasheet, doc/datasheet.md, gives the figures an IP user needs, with f0 against code, the five responses, f0 against temperature, linearity against code and the area.
+In the same CI run the real-number model (model/nb_biquad.sv) agreed with the extracted core's band-pass f0 within 0.51 % at every corner, against the 1.5 % that its budget allows, and its records over code, temperature and amplitude are in doc/notes/model.md. The datasheet, doc/datasheet.md, gives the figures an IP user needs, with f0 against code, the five responses, f0 against temperature, linearity against code and the area.
 
 The only open item is the 15 fF wiring budget of the drawn DP and DN nodes, which is not a row of the specification. It stays in signoff/pending with its figures and reason, and CI prints it.
 

@@ -43,6 +43,8 @@ Each output delivers its current into a load held near VCM. The figures below us
 
 The three simulated corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and low capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). In the tables below typical is the tt value, and minimum and maximum are taken over the three corners.
 
+The tables and plots of the extracted core were rerun in a clone of commit 279f3d8 on 2026-12-24, where `make datasheet-data` took 11 min 54 s and `make linearity` 7 min 19 s on 8 cores. Every figure below that comes from those two targets matched that run, and `make datasheet-plots` drew the same three plot files from it, byte for byte. The noise figures come from `make noise` in the CI run of commit 4992ba0, and the figures of other runs name them where they stand.
+
 ## Centre frequency against code
 
 f0 is the geometric mean of the band-pass -3 dB edges, on the extracted core, from `make datasheet-data` (`signoff sim build/datasheet/biquad.toml codes --corner tt,slow_cold,fast_hot`). The specification sets the span and monotonicity at tt only. At slow_cold the constant-gm current is highest and the MIM capacitance lowest, so f0 sits about 30% above tt at every code.
@@ -105,7 +107,7 @@ Code 15 unless stated. The source column says whether a figure comes from the ex
 | Low-pass output noise density at 10 kHz | 5.31 | 5.91 | 6.46 | pA/sqrt(Hz) | extracted core, noise bench, estimate |
 | Low-pass output noise density at 100 kHz | 3.54 | 4.14 | 4.91 | pA/sqrt(Hz) | extracted core, noise bench, estimate |
 
-The low-pass DC gain is the spread of 200 mismatch samples at each corner, each sample within -1 dB to 1 dB. At tt it is -0.24 dB to +0.16 dB (lp_dc_gain_200 in `signoff run signoff/biquad.toml`), at slow_cold -0.26 dB to +0.16 dB and at fast_hot -0.24 dB to +0.17 dB (`make dcgain-corners`, doc/notes/offset-code0.md). The 40-sample runs of `make datasheet-data` give a mean of -0.04 dB at tt and mean ±3 sigma from -0.30 dB to +0.22 dB.
+The low-pass DC gain is the spread of 200 mismatch samples at each corner, each sample within -1 dB to 1 dB. At tt it is -0.24 dB to +0.16 dB (lp_dc_gain_200 in `signoff run signoff/biquad.toml`), at slow_cold -0.26 dB to +0.16 dB and at fast_hot -0.24 dB to +0.17 dB (`make dcgain-corners` in a clone of commit 279f3d8, doc/notes/offset-code0.md). The 40-sample runs of `make datasheet-data` give a mean of -0.04 dB at tt and mean ±3 sigma from -0.30 dB to +0.22 dB.
 
 The noise figures are estimates from .noise and gate nothing. ngspice has no noise in transient, and the noise bench reads the low-pass output as voltage over the nominal 10 kOhm load, so each figure includes that load's own thermal noise of 1.29 pA/sqrt(Hz) at 27 C (the ideal-filter case noise_ideal of the measurement tests). Without it, the filter's own integrated noise at tt is about 2.2 nA rms.
 
@@ -141,7 +143,7 @@ model/nb_biquad.sv is a real-number SystemVerilog model of all five outputs. It 
 | slow_cold | 130.97 | 131.48 | 0.39 | 1.020 | 1.033 |
 | fast_hot | 100.10 | 100.61 | 0.51 | 1.019 | 1.036 |
 
-These come from `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot`, and `signoff run signoff/biquad.toml` in the CI run of commit 4992ba0 gave the same model_agreement figures. The model's records over code, temperature and amplitude are in doc/notes/model.md (`make model-records`). On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
+The model bench printed every figure of this table in `signoff run signoff/biquad.toml` in the CI run of commit 4992ba0, and `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` runs it alone. The model's records over code, temperature and amplitude are in doc/notes/model.md, from `make model-records` in a clone of commit 73cd1b5. On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
 
 ## Area
 

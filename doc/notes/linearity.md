@@ -28,7 +28,7 @@ The core's IB feeds eight copies of the unit tail device as a diode, so the unit
     signoff sim build/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0,5,10,15 -j 2 --out build/linearity/sweep
     signoff sim build/linearity/biquad.toml linearity --corner CORNER --at code=0 --at steps=0 --at amplitude=USABLE --at forced=THREE_SIGMA,-THREE_SIGMA -j 2 --out build/linearity/forced/CORNER
 
-the second once for each corner, with the usable input at code 0 from the first run and 3 sigma from the sigma given under Usable input. It writes build/linearity/linearity.csv (code, corner, tone, lp_thd_dbc, f0, input for -40 dBc, THD at that input), build/linearity/usable.csv and build/linearity/forced.csv, and stops if any run or figure is missing. The whole target took 7 min 47 s on 2 cores.
+the second once for each corner, with the usable input at code 0 from the first run and 3 sigma from the sigma given under Usable input. It writes build/linearity/linearity.csv (code, corner, tone, lp_thd_dbc, f0, input for -40 dBc, THD at that input), build/linearity/usable.csv and build/linearity/forced.csv, and stops if any run or figure is missing. The whole target took 7 min 47 s on 2 cores. A rerun in a clone of commit 279f3d8 took 7 min 19 s on 8 cores and gave every figure below again.
 
 Every run simulated the extracted netlist of nb_core from build/layout/nb_core.gds, with nb_bias and nb_decode as schematics. Each run's cells.spice names nb_core as extracted by Magic, and the CSV files record that in their core column. No mismatch was drawn.
 

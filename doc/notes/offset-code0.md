@@ -110,7 +110,7 @@ Attempt 4 reached only 3.6 sigma at slow_cold and used 63 mV more drop than the 
 
 The sigma comes from the OTA schematics in every run. The range came out the same, to its 25 nA step, when `make offset` ran again with the drawn core in place (offset_range on the extracted netlist).
 
-With 200 samples, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0.28 dB to +0.12 dB at tt, and `make dcgain-corners` gives -0.30 dB to +0.12 dB at slow_cold and -0.28 dB to +0.13 dB at fast_hot. No sample lies outside -1 dB to 1 dB. These runs used the schematic with estimated wire loads. On the drawn core, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0.24 dB to +0.16 dB at tt, and `make dcgain-corners` gives -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot.
+With 200 samples, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0.28 dB to +0.12 dB at tt, and `make dcgain-corners` gives -0.30 dB to +0.12 dB at slow_cold and -0.28 dB to +0.13 dB at fast_hot. No sample lies outside -1 dB to 1 dB. These runs used the schematic with estimated wire loads. On the drawn core, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0.24 dB to +0.16 dB at tt, and `make dcgain-corners` gives -0.26 dB to +0.16 dB at slow_cold and -0.24 dB to +0.17 dB at fast_hot. A rerun of `make dcgain-corners` in a clone of commit 279f3d8 gave the same figures.
 
 ### Series resistor
 
