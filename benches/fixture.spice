@@ -29,3 +29,16 @@ Rcode0 code0_source code0 10k
 Rcode1 code1_source code1 10k
 Rcode2 code2_source code2 10k
 Rcode3 code3_source code3 10k
+
+* power-down and trim pins through series resistance
+* The trim comes from benches/trim.spice, and a bench that steps it alters these sources.
+Vpd pd_source 0 0
+Vtrim0 trim0_source 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+Vtrim1 trim1_source 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Vtrim2 trim2_source 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+Vtrim3 trim3_source 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+Rpd pd_source pd 10k
+Rtrim0 trim0_source trim0 10k
+Rtrim1 trim1_source trim1 10k
+Rtrim2 trim2_source trim2 10k
+Rtrim3 trim3_source trim3 10k

@@ -7,8 +7,9 @@ nerve-biquad low-pass distortion against input amplitude, from a settled operati
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/trim.spice
 
-XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 nb_top
+XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 pd trim0 trim1 trim2 trim3 nb_top
 Vdd vdd 0 {vdd}
 Iin reference input_source dc {forced} ac 1 sin({forced} {amplitude} 20k 0)
 Vsteps step_count 0 {steps}

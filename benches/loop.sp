@@ -3,9 +3,11 @@ gm0 active-resistor loop margin
 .include $ROOT/cells/nb_wires.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/trim.spice
+.include $ROOT/benches/lines.spice
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ib nb_bias
+Xbias vdd 0 ib sleep sleepb ten0 ten1 ten2 ten3 nb_bias
 
 * code 15 through series resistance
 Venable enable_source 0 {vdd}
@@ -13,7 +15,7 @@ Renable enable_source enable 10k
 Rdisable disable 0 10k
 
 * The loop is broken between V0SENSE, Gm0's inverting gates, and V0 outside the core, so Gm0's drawn poles stay in it.
-XCORE vdd 0 vcm iin v0sense ilp ihp ibp ibs iap ib enable enable enable enable disable disable disable disable nb_core
+XCORE vdd 0 vcm iin v0sense ilp ihp ibp ibs iap ib enable enable enable enable disable disable disable disable sleep sleepb nb_core
 Vinject v0sense iin dc 0 ac 0
 Iinject 0 v0sense dc 0 ac 0
 

@@ -235,7 +235,7 @@ def deck_head(env, temperature, title, includes):
 
 def block_runs(env, folder, code, temperature):
     text = deck_head(env, temperature, "nerve-biquad model blocks", BLOCK_CELLS)
-    text += f".param code={code}\n" + (ROOT / "benches/model_blocks.spice").read_text()
+    text += f".param code={code}\n" + (ROOT / "benches/model_blocks.spice").read_text().replace("$ROOT", str(ROOT))
     run_ngspice(folder, "blocks", text, ["transfer.dat", "response.dat"])
     transfer = read_columns(folder / "transfer.dat", 2 + len(PATHS))
     response = read_columns(folder / "response.dat", 1 + 2 * len(PATHS))

@@ -2,10 +2,11 @@
 * by 0 V sources. Each source in turn carries 1 V of AC, and the currents of all four give
 * the admittance of each node with its wiring, gate and MIM capacitance.
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/trim.spice
 Vdd vdd 0 {vdd}
-Xbias vdd 0 ib nb_bias
-XDECODE vdd 0 code0 code1 code2 code3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 nb_decode
-XCORE vdd 0 vcm iin v0sense ilp ihp ibp ibs iap ib en0 en1 en2 en3 enb0 enb1 enb2 enb3 nb_core
+Xbias vdd 0 ib sleep sleepb ten0 ten1 ten2 ten3 nb_bias
+XDECODE vdd 0 code0 code1 code2 code3 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 sleep sleepb ten0 ten1 ten2 ten3 tenb0 tenb1 tenb2 tenb3 nb_decode
+XCORE vdd 0 vcm iin v0sense ilp ihp ibp ibs iap ib en0 en1 en2 en3 enb0 enb1 enb2 enb3 sleep sleepb nb_core
 
 * ngspice joins a top-level node named as a flattened inner net to that net, which reaches
 * V1 and V2 without adding ports to the extracted core.

@@ -1,8 +1,10 @@
 * The four transconductors as connected in nb_core, each driven at its moving input
 * with the other input at VCM and every output held at VCM through a 0 V source.
 Vdd vdd 0 {vdd}
+.include $ROOT/benches/trim.spice
+.include $ROOT/benches/lines.spice
 Vcm vcm 0 {vcm}
-Xbias vdd 0 ib nb_bias
+Xbias vdd 0 ib sleep sleepb ten0 ten1 ten2 ten3 nb_bias
 
 * tail reference diode as in nb_core
 XTAIL1 ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,11 +11,13 @@ nerve-biquad dc current that gm3 must cancel at v0, code 0
 .include $ROOT/cells/nb_gm_resistor.spice
 .include $ROOT/cells/nb_gm_tuned.spice
 Vdd vdd 0 {vdd}
+.include $ROOT/benches/trim.spice
+.include $ROOT/benches/lines.spice
 Vcm cm 0 {vcm}
 Ven enable_high 0 {vdd}
 
 * tail reference from the constant-gm bias, as in nb_core
-Xbias vdd 0 vbn nb_bias
+Xbias vdd 0 vbn sleep sleepb ten0 ten1 ten2 ten3 nb_bias
 Xreference1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreference2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreference3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

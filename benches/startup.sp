@@ -4,8 +4,9 @@ nerve-biquad bias start-up from a 10 us supply ramp
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/trim.spice
 
-XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 nb_top
+XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 pd trim0 trim1 trim2 trim3 nb_top
 * VCM is held from t = 0 while VDD ramps, so the PMOS drains tied to it start forward-biased.
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Iin reference input_source dc 0

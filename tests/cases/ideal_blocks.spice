@@ -15,6 +15,6 @@ I_op1 VSS OP1 {tuned_op1}
 I_on1 VSS ON1 {tuned_on1}
 .ends nb_gm_tuned
 
-.subckt nb_bias VDD VSS IB
+.subckt nb_bias VDD VSS IB SLEEP SLEEPB TEN0 TEN1 TEN2 TEN3
 I_bias VDD IB 1u
 .ends nb_bias

@@ -1,5 +1,5 @@
 * ideal stand-in for nb_top, for testing the benches' measurements only
-.subckt nb_top VDD VSS VCM IIN ILP IHP IBP IBS IAP CODE0 CODE1 CODE2 CODE3
+.subckt nb_top VDD VSS VCM IIN ILP IHP IBP IBS IAP CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3
 + params: gm=12.566u c=20p gm2_scale=1 gm3_scale=1 lp_cubic=0 lp_sign=1 bp_sign=1 ap_i2_sign=-1
 + weight0=1 weight1=2 weight2=4 weight3=8 tc_hot=0 tc_cold=0 supply=35u gm3_limit=1 gm3_offset=0
 
