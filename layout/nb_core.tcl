@@ -2,6 +2,7 @@ set layout_folder [file dirname [info script]]
 source [file join $layout_folder nb_units.tcl]
 source [file join $layout_folder nb_cap.tcl]
 source [file join $layout_folder nb_ota.tcl]
+source [file join $layout_folder nb_clamp.tcl]
 
 namespace eval nb_core {
     namespace import ::geometry::um ::geometry::rect
@@ -16,12 +17,12 @@ namespace eval nb_core {
     # 1 fF from V0 into an output or into a Gm2 or Gm3 mirror node moves the low-pass output at 10 f0 by 0.4 dB.
     # The mirror nodes of the tuned OTAs come last, next to the OTAs. Quiet nets part DP from DN.
     variable nets {
-        VSS VDD ILP IHP IBP IBS IAP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0
+        VSS VDD ILP IHP IBP IBS IAP SLEEPB SLEEP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0
         IIN V1 C2_TOP C3_TOP V2
         GM1_DP IB GM1_DN GM0_DP VCM GM0_DN
         GM3_DP GM3_DUMMY_P GM3_DN GM3_DUMMY_N GM2_DUMMY_N GM2_DP GM2_DUMMY_P GM2_DN
     }
-    variable ports {VDD VSS VCM IIN V0SENSE ILP IHP IBP IBS IAP IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3}
+    variable ports {VDD VSS VCM IIN V0SENSE ILP IHP IBP IBS IAP IB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 SLEEP SLEEPB}
 
     # Both ends of the Gm0 loop leave the input array downwards, so V0 carries no track out to the core's side.
     variable down_ports {IIN V0SENSE}
@@ -369,11 +370,13 @@ proc nb_core::draw {} {
     set capacitors [nb_cap_array]
     set ota [nb_ota]
     set single [nb_ota_single]
+    set clamp [nb_clamp]
     lassign [size $tuned] tuned_width tuned_height
     lassign [size $fast] fast_width fast_height
     lassign [size $capacitors] cap_width cap_height
     lassign [size $ota] ota_width ota_height
     lassign [size $single] single_width single_height
+    lassign [size $clamp] clamp_width clamp_height
 
     load nb_core
     box values 0 0 0 0
@@ -382,6 +385,7 @@ proc nb_core::draw {} {
     # lower row: unit arrays, series resistors and capacitors, tops level under the channel
     set row_top [expr {max($tuned_height, $cap_height)}]
     set fast_x 90
+    set clamp_x [expr {$fast_x - $clamp_width - 20}]
     set tuned_x [expr {$fast_x + $fast_width + 24}]
     set resistor_x [expr {$tuned_x + $tuned_width + 17}]
     set cap_x [expr {$resistor_x + 16}]
@@ -393,6 +397,7 @@ proc nb_core::draw {} {
     place $tuned tuned_array $tuned_x [expr {$row_top - $tuned_height}]
     place $fast fast_array $fast_x [expr {$row_top - $fast_height}]
     place $capacitors capacitor_array $cap_x [expr {$row_top - $cap_height}]
+    place $clamp input_clamp $clamp_x [expr {$row_top - $clamp_height}]
 
     # upper row: the four OTAs over their units
     # Gm0 and Gm2 stand over their units with DP on the units' DP column, Gm1 and Gm3 beside them.
@@ -423,6 +428,7 @@ proc nb_core::draw {} {
         {left fast_left right fast_left both left}
     below [pins [cap_pins] $cap_x [expr {$row_top - $cap_height}] $cap_width $cap_height {V1 C2_TOP V2 C3_TOP}] \
         {left cap_left right cap_left both left}
+    below [pins [nb_clamp_pins] $clamp_x [expr {$row_top - $clamp_height}] $clamp_width $clamp_height {}] {}
     series_resistor series_c2 $resistor_x [expr {$row_top - 8}] V1 C2_TOP
     series_resistor series_c3 [expr {$resistor_x + 6}] [expr {$row_top - 8}] V2 C3_TOP
 
