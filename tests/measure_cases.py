@@ -45,6 +45,25 @@ CASES = [
         "lp_dc_gain_db": (5.95, 6.1)}},
     {"name": "power_known", "bench": "power", "expect": {"power_uw": (62, 64)}},
 
+    # power-down: a known standby current and leak, V0 held by the clamp, and a known wake delay
+    {"name": "standby_known", "bench": "standby", "params": {"standby": "50n"}, "expect": {
+        "standby_ua_tone_on": (0.049, 0.051), "standby_ua_tone_off": (0.049, 0.051),
+        "standby_hp_na_tone_on": (0, 0.01), "standby_v0_min_tone_on": (0.893, 0.895),
+        "standby_v0_max_tone_on": (0.905, 0.907), "standby_v0_min_tone_off": (0.899, 0.901)}},
+    {"name": "standby_double", "bench": "standby", "params": {"standby": "100n"}, "expect": {
+        "standby_ua_tone_on": (0.099, 0.101), "standby_ua_tone_off": (0.099, 0.101)}},
+    {"name": "standby_leak_out", "bench": "standby", "params": {"standby_lp": "5n"}, "expect": {
+        "standby_lp_na_tone_off": (4.95, 5.05), "standby_bp_na_tone_off": (0, 0.01)}},
+    {"name": "standby_leak_in", "bench": "standby", "params": {"standby_lp": "-5n"}, "expect": {
+        "standby_lp_na_tone_off": (4.95, 5.05)}},
+    {"name": "wake_ideal", "bench": "wake", "expect": {"wake_us": (35, 45), "wake_pulse_us": (35, 45)}},
+    {"name": "wake_late", "bench": "wake", "params": {"wake_delay": "100u"}, "expect": {
+        "wake_us": (135, 145), "wake_pulse_us": (135, 145)}},
+    {"name": "wake_never", "bench": "wake", "params": {"wake_delay": "1000u"}, "expect": {
+        "wake_us": (999, 1001)}},
+    {"name": "wake_no_bandpass", "bench": "wake", "params": {"bp_sign": 0}, "expect": {
+        "wake_us": None, "wake_pulse_us": None}},
+
     # missing or broken inputs must give no figure
     {"name": "ac_no_bandpass", "bench": "ac", "params": {"bp_sign": 0}, "expect": {
         "bp_f0_khz": None, "bp_q": None, "worst_error_db": None}},

@@ -96,8 +96,13 @@ def main():
     misses = set()
     if KNOWN_MISSES.exists():
         misses = {line.split()[0] for line in KNOWN_MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    # names on the command line choose cases by prefix
+    chosen = [case for case in CASES if not sys.argv[1:] or any(case["name"].startswith(prefix) for prefix in sys.argv[1:])]
+    if not chosen:
+        print("no case matches " + " ".join(sys.argv[1:]))
+        return 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        results = dict(zip((case["name"] for case in CASES), pool.map(run, CASES)))
+        results = dict(zip((case["name"] for case in chosen), pool.map(run, chosen)))
     passed = failed = unexpected = 0
     for name, problems in results.items():
         if problems:
