@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
 
-.PHONY: sim check layout plots test generated noise offset dcgain-corners crossings model-records signoff clean
+.PHONY: sim check layout plots test generated noise supply offset dcgain-corners crossings model-records signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac --corner tt
@@ -9,7 +9,7 @@ sim:
 	signoff sim signoff/biquad.toml tran --corner tt
 	signoff sim signoff/biquad.toml power --corner tt
 
-check: layout generated test noise signoff
+check: layout generated test noise supply signoff
 
 # Magic draws the core from the kit's generators, and the GDS stays under build/.
 layout:
@@ -36,6 +36,10 @@ test: model-test linearity-test datasheet-test
 # The noise estimate gates nothing, so no row makes signoff run it.
 noise:
 	@for corner in tt slow_cold fast_hot; do signoff sim signoff/biquad.toml noise --corner $$corner --out build/noise/$$corner || exit 1; done
+
+# Supply rejection is a datasheet figure, and no row makes signoff run it.
+supply:
+	signoff sim signoff/biquad.toml supply --corner tt,slow_cold,fast_hot -j 3 --out build/supply
 
 # Gm3's code-0 range against the sigma of the DC current it must cancel at V0, recorded in doc/notes/offset-code0.md.
 offset:

@@ -64,6 +64,16 @@ CASES = [
     {"name": "wake_no_bandpass", "bench": "wake", "params": {"bp_sign": 0}, "expect": {
         "wake_us": None, "wake_pulse_us": None}},
 
+    # supply rejection: known couplings from VDD into each output, in both orders
+    {"name": "supply_known", "bench": "supply", "params": {"supply_lp": "2u", "supply_bp": "5u", "supply_hp": "0.5u"}, "expect": {
+        "supply_lp_1khz_ua_per_v": (1.98, 2.02), "supply_bp_f0_ua_per_v": (4.95, 5.05), "supply_hp_1mhz_ua_per_v": (0.495, 0.505)}},
+    {"name": "supply_reversed", "bench": "supply", "params": {"supply_lp": "0.5u", "supply_bp": "5u", "supply_hp": "2u"}, "expect": {
+        "supply_lp_1khz_ua_per_v": (0.495, 0.505), "supply_hp_1mhz_ua_per_v": (1.98, 2.02)}},
+    {"name": "supply_none", "bench": "supply", "expect": {
+        "supply_lp_1khz_ua_per_v": (0, 1e-6), "supply_bp_f0_ua_per_v": (0, 1e-6), "supply_hp_1mhz_ua_per_v": (0, 1e-6)}},
+    {"name": "supply_no_bandpass", "bench": "supply", "params": {"bp_sign": 0, "supply_lp": "2u"}, "expect": {
+        "supply_lp_1khz_ua_per_v": None, "supply_bp_f0_ua_per_v": None, "supply_hp_1mhz_ua_per_v": None}},
+
     # missing or broken inputs must give no figure
     {"name": "ac_no_bandpass", "bench": "ac", "params": {"bp_sign": 0}, "expect": {
         "bp_f0_khz": None, "bp_q": None, "worst_error_db": None}},

@@ -2,7 +2,7 @@
 .subckt nb_top VDD VSS VCM IIN ILP IHP IBP IBS IAP CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3
 + params: gm=12.566u c=20p gm2_scale=1 gm3_scale=1 lp_cubic=0 lp_sign=1 bp_sign=1 ap_i2_sign=-1
 + weight0=1 weight1=2 weight2=4 weight3=8 tc_hot=0 tc_cold=0 supply=35u gm3_limit=1 gm3_offset=0
-+ standby=20n standby_lp=0 wake_delay=1n
++ standby=20n standby_lp=0 wake_delay=1n supply_lp=0 supply_bp=0 supply_hp=0
 
 * power-down
 * Everything stops at once while PD is high. On release, awake rises after wake_delay, and until then
@@ -37,9 +37,9 @@ Rv2 V2 VCM 1g
 
 * outputs, each a current out of its pin
 * The low-pass copy carries a cubic term of known size, lp_cubic times the cube of the swing over 23.87 mV.
-BLP VSS ILP I = -{lp_sign}*{gm3_limit}*tanh({gm3_scale}*v(g)*(v(V2)-v(VCM))/{gm3_limit})*(1+{lp_cubic}*((v(V2)-v(VCM))/0.02387)**2) + {standby_lp}*(1-v(awake))
-BHP VSS IHP I = -v(awake)*{gm}*(v(IIN)-v(VCM))
-BBP VSS IBP I = {bp_sign}*{gm2_scale}*v(g)*(v(VCM)-v(V1))
+BLP VSS ILP I = -{lp_sign}*{gm3_limit}*tanh({gm3_scale}*v(g)*(v(V2)-v(VCM))/{gm3_limit})*(1+{lp_cubic}*((v(V2)-v(VCM))/0.02387)**2) + {standby_lp}*(1-v(awake)) + {supply_lp}*v(VDD)
+BHP VSS IHP I = -v(awake)*{gm}*(v(IIN)-v(VCM)) + {supply_hp}*v(VDD)
+BBP VSS IBP I = {bp_sign}*{gm2_scale}*v(g)*(v(VCM)-v(V1)) + {supply_bp}*v(VDD)
 BBS VSS IBS I = v(awake)*{gm}*(v(IIN)-v(VCM)) + {gm3_scale}*v(g)*(v(V2)-v(VCM))
 BAP VSS IAP I = v(awake)*{gm}*(v(IIN)-v(VCM)) + {ap_i2_sign}*{gm2_scale}*v(g)*(v(VCM)-v(V1)) + {gm3_scale}*v(g)*(v(V2)-v(VCM))
 Bsupply VDD VSS I = ({supply}*v(awake) + {standby}*(1-v(awake)))*min(1,v(VDD)/1.5)
