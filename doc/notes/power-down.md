@@ -18,6 +18,14 @@ The supply current and V0 stay the same to four digits with and without the tone
 
 ## Output current in power-down
 
-At fast_hot IBS carries 1.09 nA and IAP 1.71 nA in power-down, against the 1 nA budget for each output. Every output branch is a pfet_01v8_lvt mirror copy of w=8 l=0.6 under a pfet_01v8_lvt cascode, fed from the load diode at DP or DN. With every tail off the load diode still carries the leakage of the off pairs, so its gate settles where the load passes that leakage, and every copy mirrors it out. IBS joins two branches and IAP three, so they carry the most. The cascode gate floats up from the cascode bias diode, which has no current in power-down, but lvt cascodes still pass tens of picoamperes at that gate voltage.
+At fast_hot IBS carries 1.09 nA and IAP 1.71 nA in power-down, against the 1 nA budget for each output. LP, HP and BP, which are single branches, stay under 0.5 nA at every corner. Every output branch is a pfet_01v8_lvt copy of w=8 l=0.6 under a pfet_01v8_lvt cascode, against an nfet_01v8 copy under an nfet_01v8_lvt self-cascode. In power-down each side's gate settles where its diode passes the leakage of the devices that feed it, so each copy carries a current of the order of the off leakage of a wide lvt device at ff and 85 C, and the output is the difference of the two. IBS joins two branches and IAP three, so they carry the most.
 
-The fix that the budget needs is a pull-up of each OTA's cascode bias, or of DP and DN, to VDD under SLEEPB, which turns the cascodes off hard. It changes the drawn core in four places and is not made yet. The budget stays in signoff/pending as standby_output_current with these figures. LP, HP and BP, which are single branches, stay under 0.5 nA at every corner.
+Two experiments were run on a copy of the project with the schematic core (`signoff sim signoff/biquad.toml standby --corner fast_hot --schematic`), with ideal shorts standing in for power-down switches.
+
+| Case | LP (nA) | BP (nA) | BS (nA) | AP (nA) | Run |
+|---|---|---|---|---|---|
+| as built | 0.40 | 0.40 | 1.09 | 1.70 | /tmp/pdx/base |
+| cascode bias shorted to VDD | 1.41 | 1.40 | 3.33 | 6.18 | /tmp/pdx/pull |
+| the same, and the NMOS diode nodes shorted to VSS | 5.94 | 5.94 | 8.13 | 12.19 | /tmp/pdx/pull2 |
+
+Turning either side off harder raises the output current, because the two sides' leakages partly cancel as built and the harder off state removes only one of them. A pull-up of the cascode bias alone, the first fix considered, therefore makes the budget worse. A fix needs both sides of every output branch off in a balanced way, or a series switch in each output, which adds a device to every output of the drawn core. It is not made yet, and the budget stays in signoff/pending as standby_output_current with the figures of the first row.
