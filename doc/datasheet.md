@@ -28,8 +28,10 @@ Four transconductors set the response. Gm0 is an active resistor at the input no
 | ILP, IHP | output | low-pass and high-pass currents, inverted |
 | IBP, IBS, IAP | output | band-pass, band-stop and all-pass currents |
 | CODE0 to CODE3 | input | static frequency code at CMOS levels, CODE3 the most significant bit |
+| PD | input | power-down at CMOS levels, high for power-down |
+| TRIM0 to TRIM3 | input | static process trim code at CMOS levels, TRIM3 the most significant bit, default 9 |
 
-Each output delivers its current into a load held near VCM. The figures below use 10 kOhm of res_high_po to VCM on every output, read through a 0 V source in series with the load. The input is driven from a current source with 10 MOhm in parallel.
+In power-down the input current returns into VCM through the input clamp, so a source that keeps driving IIN needs no switch of its own. Each output delivers its current into a load held near VCM. The figures below use 10 kOhm of res_high_po to VCM on every output, read through a 0 V source in series with the load. The input is driven from a current source with 10 MOhm in parallel.
 
 ## Operating conditions
 
@@ -110,6 +112,32 @@ Code 15 unless stated. The source column says whether a figure comes from the ex
 The low-pass DC gain is the spread of 200 mismatch samples at each corner, each sample within -1 dB to 1 dB. At tt it is -0.24 dB to +0.16 dB (lp_dc_gain_200 in `signoff run signoff/biquad.toml`), at slow_cold -0.26 dB to +0.16 dB and at fast_hot -0.24 dB to +0.17 dB (`make dcgain-corners` in a clone of commit 279f3d8, doc/notes/offset-code0.md). The 40-sample runs of `make datasheet-data` give a mean of -0.04 dB at tt and mean ±3 sigma from -0.30 dB to +0.22 dB.
 
 The noise figures are estimates from .noise and gate nothing. ngspice has no noise in transient, and the noise bench reads the low-pass output as voltage over the nominal 10 kOhm load, so each figure includes that load's own thermal noise of 1.29 pA/sqrt(Hz) at 27 C (the ideal-filter case noise_ideal of the measurement tests). Without it, the filter's own integrated noise at tt is about 2.2 nA rms.
+
+## Power-down
+
+With PD high every tail, mirror and the bias are off, and a clamp ties IIN to VCM. On release the bias starts as it does after a supply ramp, and the integrators recover from whatever charge they kept. The figures come from the extracted core with the schematic bias and decode (`signoff sim signoff/biquad.toml standby wake --corner tt,slow_cold,fast_hot` on commit 61d2d82, doc/notes/power-down.md). The standby current is read from a transient with PD high from before the end of the supply ramp, once with the 0.3 uA tone driving IIN and once without, and the two agree to four digits. The wake time runs from PD falling until the band-pass amplitude at code 0, with a tone at f0, stays within 1 dB of its steady value.
+
+| Parameter | tt | slow_cold | fast_hot | Limit | Unit |
+|---|---|---|---|---|---|
+| Supply current in power-down | 0.0046 | 0.0034 | 0.100 | 1 | uA |
+| V0 in power-down, 0.3 uA tone on IIN | 0.899 to 0.902 | 0.893 to 0.907 | 0.899 to 0.901 | 0.85 to 0.95 | V |
+| Largest output current in power-down (IAP) | 0.42 | 0.38 | 1.71 | 1 (budget) | nA |
+| Wake after a power-down held through the supply ramp | 115.9 | 44.4 | 100.6 | 200 | us |
+| Wake after a 5 us power-down pulse | 38.6 | 37.0 | 40.2 | 200 | us |
+
+IBS (1.09 nA) and IAP (1.71 nA) exceed their 1 nA budget at fast_hot. The other outputs stay under 0.5 nA at every corner.
+
+## Supply rejection
+
+The figures are the output current for 1 V of sinusoidal ripple on VDD, with no input, at code 15 on the extracted core (`make supply`, which runs `signoff sim signoff/biquad.toml supply --corner tt,slow_cold,fast_hot`, on commit 2ba4e9f). The low-pass output is read at 1 kHz, the band-pass output at its own f0 and the high-pass output at 1 MHz.
+
+| Output and frequency | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| ILP at 1 kHz | 0.0011 | 0.0020 | 0.0006 | uA/V |
+| IBP at f0 | 0.016 | 0.022 | 0.015 | uA/V |
+| IHP at 1 MHz | 0.213 | 0.223 | 0.209 | uA/V |
+
+10 mV of ripple at 1 MHz gives about 2 nA on IHP, 1% of a 0.3 uA signal.
 
 ## Linearity against code
 
