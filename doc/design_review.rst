@@ -75,3 +75,7 @@ The plan was reviewed before design work by reading it against the specification
      - Moderate
      - No circuit change, since the range follows from running every pair at one overdrive. The datasheet gives THD at 0.3 uA and the input for -40 dBc at codes 0, 5, 10 and 15 at every corner (239 nA to 328 nA at code 0).
      - make linearity on the extracted core, doc/notes/linearity.md
+   * - In power-down nothing held V0. With every tail off, the 0.3 uA tone from a source with 10 MOhm in parallel would drive V0 to the drain junctions, put up to 2.4 V across the devices on V0, return part of the tone into VDD where it hides the standby leakage, and inject its negative half into the substrate.
+     - Serious
+     - A clamp in nb_core (XCLAMPN and XCLAMPP, driven by SLEEP and SLEEPB) ties IIN to VCM in power-down, drawn in the core. The standby bench prints V0's extremes and the supply current with the tone on and off. V0 stays within 7 mV of VCM and the supply current is the same to four digits with and without the tone at every corner (doc/notes/power-down.md).
+     - standby at every corner (standby_current), loop and core on the extracted core with the clamp in place

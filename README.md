@@ -18,8 +18,10 @@ Gm0 is an active resistor at the input node V0, Gm1 is the summer, and Gm2 with 
      to V0        v            v             v
             IHP IBS IAP     IBP IAP     ILP IBS IAP
 
- nb_bias (beta multiplier, K = 4, res_high_po) -> IB -> tail diode -> VBN of every unit
+ nb_bias (beta multiplier, K = 4, res_high_po trim chain) -> IB -> tail diode -> VBN of every unit
  nb_decode (CODE0..CODE3) -> EN0..EN3, ENB0..ENB3 -> unit steering in Gm2 and Gm3
+ nb_decode (TRIM0..TRIM3) -> TEN0..TEN3 -> trim switches of nb_bias
+ nb_decode (PD) -> SLEEP, SLEEPB -> power-down switches of nb_bias and the input clamp of nb_core
 ```
 
 With I1 = Gm1(V0 - VCM), I2 = Gm2(VCM - V1) and I3 = Gm3(V2 - VCM), the loop gives omega0 = sqrt(Gm2 Gm3/(C2 C3)), Q = sqrt(C2 Gm3/(Gm2 C3)) and H0 = Gm1/Gm0. C2 = C3 = 20 pF of cap_mim_m3_1, Gm2 = Gm3 and Gm0 = Gm1.
@@ -27,6 +29,8 @@ With I1 = Gm1(V0 - VCM), I2 = Gm2(VCM - V1) and I3 = Gm3(V2 - VCM), the loop giv
 Gm2 and Gm3 each have 20 identical nfet_01v8_lvt pair units. Five are always on and the code switches groups of 1, 2, 4 and 8, so f0 = (5 + code)/20 of its code-15 value. An idle unit steers its tail into a dummy pair with its gates at VCM, so the loads and mirrors carry the same current at every code. Gm0 and Gm1 have 10 fast units of twice the W/L and current. The bias is a beta multiplier whose M1 and M2 are copies of the pair device, so every unit's gm follows 1/R of the multiplier's resistor rather than mobility.
 
 Every PMOS mirror device of the OTAs has its own res_high_po source resistor, which takes most of the mirror's drop and cuts the offset currents that Gm3 must cancel at code 0 (doc/notes/offset-code0.md). A res_high_po of w=1.41 l=6 in series with each MIM capacitor adds a lead that cancels the lag of the mirror poles at every code. Gm0's inverting gates leave the core as V0SENSE, which nb_top joins to IIN, so that the Gm0 loop can be broken outside the drawn core.
+
+PD turns the part off. nb_decode buffers it into SLEEP and SLEEPB, which ground IB and the multiplier's NMOS gate, lift its PMOS gate to VDD, turn off the start-up pull-up and hold its node low, so that only leakage flows. A clamp in nb_core ties IIN to VCM in power-down, so an input current that keeps flowing returns into VCM. The process trim sets the multiplier's resistor as 30 - TRIM identical res_high_po segments, groups of 8, 4, 2 and 1 bypassed by nfet_01v8 switches, so a higher TRIM gives a lower R and a higher f0. It is set once for each part at 27 C (doc/notes/power-down.md, doc/notes/trim.md).
 
 | Block | File | Contents |
 |---|---|---|
@@ -57,6 +61,8 @@ layout/nb_core.png is written by layout/plot.py (`make plots`). `signoff run sig
 | IIN | input | signal current into node V0 |
 | ILP, IHP, IBP, IBS, IAP | output | low-pass, high-pass, band-pass, band-stop and all-pass currents, each into a 0.9 V load |
 | CODE0 to CODE3 | input | static frequency code, CODE3 the most significant bit |
+| PD | input | power-down, high for power-down, which turns off the bias and every tail and ties IIN to VCM |
+| TRIM0 to TRIM3 | input | static process trim of the bias resistor, TRIM3 the most significant bit, default 9 |
 
 ## Results
 
