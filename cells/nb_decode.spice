@@ -20,6 +20,9 @@ XN3B ENB3 CODE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XP3 EN3 ENB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XN3 EN3 ENB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * power-down
+* Every inverter has its PMOS twice as wide as its NMOS, for a switching point near half the supply.
+* l=0.5 rather than the minimum keeps the off leakage of the static lines small at fast_hot.
+* PD drives one inverter, and SLEEP comes from the second, so SLEEPB falls before SLEEP rises.
 XPSLEEPB SLEEPB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNSLEEPB SLEEPB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPSLEEP SLEEP SLEEPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
