@@ -28,4 +28,4 @@ Two experiments were run on a copy of the project with the schematic core (`sign
 | cascode bias shorted to VDD | 1.41 | 1.40 | 3.33 | 6.18 | /tmp/pdx/pull |
 | the same, and the NMOS diode nodes shorted to VSS | 5.94 | 5.94 | 8.13 | 12.19 | /tmp/pdx/pull2 |
 
-Turning either side off harder raises the output current, because the two sides' leakages partly cancel as built and the harder off state removes only one of them. A pull-up of the cascode bias alone, the first fix considered, therefore makes the budget worse. A fix needs both sides of every output branch off in a balanced way, or a series switch in each output, which adds a device to every output of the drawn core. It is not made yet, and the budget stays in signoff/pending as standby_output_current with the figures of the first row.
+A probe of Gm3 at the end of the same standby transient (schematic, fast_hot) shows both sides on the edge of conduction. The NMOS diode nodes sink_p and sink_n sit at 0.38 V, where the nfet_01v8 diodes pass the leakage of the feeds, and the output copies mirror it. The PMOS copies' gates sit within 20 mV of VDD and pass their own off leakage. Turning either side off harder raises the output current, because the two sides' leakages partly cancel as built and the harder off state removes only one of them. A pull-up of the cascode bias alone, the first fix considered, therefore makes the budget worse. A fix needs both sides of every output branch off in a balanced way, or a series switch in each output, which adds a device to every output of the drawn core. It is not made yet, and the budget stays in signoff/pending as standby_output_current with the figures of the first row.
