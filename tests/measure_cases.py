@@ -32,6 +32,26 @@ CASES = [
     {"name": "codes_dip_late", "bench": "codes", "params": {"weight3": 7}, "expect": {
         "f0_min_step_pct": (-0.2, 0.2), "f0_code15_khz": (94.5, 95.5)}},
 
+    # process trim: the chosen code below and above 100 kHz, the extreme steps early and late, a fall, lost codes
+    {"name": "trim_ideal", "bench": "trim", "params": {"trim_ratio": 1.04}, "expect": {
+        "trim_code": (9, 9), "trim_f0_error_pct": (0, 0.1), "trim_min_step_pct": (3.9, 4.1),
+        "trim_max_step_pct": (3.9, 4.1), "f0_at_trim0": (69.8, 70.7), "f0_at_trim15": (125.9, 127.2)}},
+    {"name": "trim_chosen_low", "bench": "trim", "params": {"trim_ratio": 1.05, "trim_centre": 3.3}, "expect": {
+        "trim_code": (3, 3), "trim_f0_error_pct": (1.35, 1.55), "trim_f0_khz": (98.45, 98.65)}},
+    {"name": "trim_chosen_high", "bench": "trim", "params": {"trim_ratio": 1.05, "trim_centre": 12.6}, "expect": {
+        "trim_code": (13, 13), "trim_f0_error_pct": (1.87, 2.07), "trim_f0_khz": (101.87, 102.07)}},
+    {"name": "trim_steps_early", "bench": "trim", "params": {"trim_ratio": 1.04, "trim_bump_code": 1, "trim_bump": 0.98},
+     "expect": {"trim_min_step_pct": (1.82, 2.02), "trim_max_step_pct": (6.02, 6.22)}},
+    {"name": "trim_steps_late", "bench": "trim", "params": {"trim_ratio": 1.04, "trim_bump_code": 14, "trim_bump": 1.02},
+     "expect": {"trim_min_step_pct": (1.86, 2.06), "trim_max_step_pct": (5.98, 6.18)}},
+    {"name": "trim_fall", "bench": "trim", "params": {"trim_ratio": 1.04, "tweight3": 6}, "expect": {
+        "trim_min_step_pct": (-3.95, -3.75), "trim_max_step_pct": (3.9, 4.1), "trim_code": (11, 11)}},
+    {"name": "trim_code_lost", "bench": "trim", "params": {"trim_ratio": 1.04, "trim_bump_code": 5, "trim_bump": 100},
+     "expect": {"f0_at_trim4": (81.7, 82.7), "trim_code": None, "trim_f0_error_pct": None, "trim_min_step_pct": None,
+                "trim_max_step_pct": None}},
+    {"name": "trim_no_bandpass", "bench": "trim", "params": {"bp_sign": 0}, "expect": {
+        "trim_code": None, "trim_f0_error_pct": None, "trim_min_step_pct": None, "trim_max_step_pct": None}},
+
     # drift with the worst end hot or cold
     {"name": "drift_ideal", "bench": "drift", "expect": {"f0_drift_pct": (0, 0.05)}},
     {"name": "drift_hot", "bench": "drift", "params": {"tc_hot": 0.002}, "expect": {

@@ -3,6 +3,7 @@
 + params: gm=12.566u c=20p gm2_scale=1 gm3_scale=1 lp_cubic=0 lp_sign=1 bp_sign=1 ap_i2_sign=-1
 + weight0=1 weight1=2 weight2=4 weight3=8 tc_hot=0 tc_cold=0 supply=35u gm3_limit=1 gm3_offset=0
 + standby=20n standby_lp=0 wake_delay=1n
++ trim_ratio=1 trim_centre=9 tweight0=1 tweight1=2 tweight2=4 tweight3=8 trim_bump_code=-1 trim_bump=1
 
 * power-down
 * Everything stops at once while PD is high. On release, awake rises after wake_delay, and until then
@@ -20,7 +21,14 @@ Bclamp IIN VCM I = v(sleep)*(v(IIN)-v(VCM))/20k
 * code and temperature scaling of the integrators
 Bcode k VSS V = {weight0}*(v(CODE0)>v(VDD)/2?1:0) + {weight1}*(v(CODE1)>v(VDD)/2?1:0) + {weight2}*(v(CODE2)>v(VDD)/2?1:0) + {weight3}*(v(CODE3)>v(VDD)/2?1:0)
 Rk k VSS 1meg
-Bscale g VSS V = v(awake)*(5+v(k))/20*{gm}*(1 + {tc_hot}*max(temper-27,0) + {tc_cold}*max(27-temper,0))*min(1,v(VDD)/1.5)
+
+* trim scaling
+* Each trim unit multiplies gm by trim_ratio, f0 is unchanged at trim_centre, and one code can be bumped.
+Btrim t VSS V = {tweight0}*(v(TRIM0)>v(VDD)/2?1:0) + {tweight1}*(v(TRIM1)>v(VDD)/2?1:0) + {tweight2}*(v(TRIM2)>v(VDD)/2?1:0) + {tweight3}*(v(TRIM3)>v(VDD)/2?1:0)
+Rt t VSS 1meg
+Btrimscale trim_scale VSS V = pow({trim_ratio}, v(t)-{trim_centre})*(abs(v(t)-{trim_bump_code})<0.5 ? {trim_bump} : 1)
+Rtrimscale trim_scale VSS 1meg
+Bscale g VSS V = v(awake)*v(trim_scale)*(5+v(k))/20*{gm}*(1 + {tc_hot}*max(temper-27,0) + {tc_cold}*max(27-temper,0))*min(1,v(VDD)/1.5)
 Rg g VSS 1meg
 
 * filter state equations
