@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
 
-.PHONY: sim check layout plots test generated noise offset dcgain-corners crossings model-records signoff clean
+.PHONY: sim check layout plots test generated noise offset dcgain-corners trim-mismatch crossings model-records signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac --corner tt
@@ -45,6 +45,11 @@ offset:
 # the 200 samples of lp_dc_gain_200 at the corners that signoff draws no mismatch at
 dcgain-corners:
 	signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 200 --out build/dcgain_corners
+
+# the trim bench's chosen code and residual over 40 mismatch samples at the corners that signoff draws no mismatch at,
+# recorded in doc/notes/trim.md
+trim-mismatch:
+	signoff sim signoff/biquad.toml trim --corner slow_cold,fast_hot --samples 40 -j 2 --out build/trim_mismatch
 
 # The crossings run once outside CI, on a copy of the limits with the corners of tests/cases/crossing_corners.toml added.
 CROSSINGS := ss_cold_high,ff_hot_low_supply,ff_cold,ss_passives_high,ff_passives_low
