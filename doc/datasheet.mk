@@ -25,6 +25,11 @@ datasheet-config:
 	for code in 0 15; do \
 	  printf '\n[[spec]]\nname = "response_f0_code%s"\nfigure = "responses.bp_f0_khz_code%s"\nunit = "kHz"\nstretch = true\nabout = "band-pass f0 of the written responses at code %s (extracted core, transistors)"\n' $$code $$code $$code; \
 	done >> $(DATASHEET_CONFIG)
+	for code in $$(seq 0 15); do \
+	  printf '\n[[spec]]\nname = "f0_at_trim%s"\nfigure = "trim.f0_at_trim%s"\nunit = "kHz"\nstretch = true\nabout = "band-pass f0 at code 15 and TRIM %s (extracted core, transistors)"\n' $$code $$code $$code; \
+	done >> $(DATASHEET_CONFIG)
+	printf '\n[[spec]]\nname = "trim_code"\nfigure = "trim.trim_code"\nstretch = true\nabout = "the TRIM code nearest 100 kHz at code 15 (extracted core, transistors)"\n' >> $(DATASHEET_CONFIG)
+	printf '\n[[spec]]\nname = "trim_f0"\nfigure = "trim.trim_f0_khz"\nunit = "kHz"\nstretch = true\nabout = "band-pass f0 at code 15 and the chosen TRIM code (extracted core, transistors)"\n' >> $(DATASHEET_CONFIG)
 	printf '\n[[spec]]\nname = "lp_noise"\nfigure = "noise.lp_noise_na_rms"\nunit = "nA"\nstretch = true\nabout = "integrated low-pass output noise from 1 kHz to 1 MHz at code 15, an estimate from .noise (extracted core, transistors)"\n' >> $(DATASHEET_CONFIG)
 	printf '\n[[spec]]\nname = "bias_current"\nfigure = "startup.ib_final_ua"\nunit = "uA"\nstretch = true\nabout = "bias current after start-up (transistors)"\n' >> $(DATASHEET_CONFIG)
 	printf '\n[[spec]]\nname = "gm0_loop_crossover"\nfigure = "loop.crossover_mhz"\nunit = "MHz"\nstretch = true\nabout = "unity-gain frequency of the Gm0 active-resistor loop (transistors)"\n' >> $(DATASHEET_CONFIG)
@@ -37,6 +42,7 @@ datasheet-config:
 datasheet-data: datasheet-config
 	$(call datasheet_run,codes,codes --corner $(DATASHEET_CORNERS))
 	$(call datasheet_run,responses,responses --corner tt)
+	$(call datasheet_run,trim,trim --corner $(DATASHEET_CORNERS))
 	$(call datasheet_run,temperature,temperature temperature_fixed --corner tt)
 	$(call datasheet_run,characteristics,ac tran power startup drift loop noise --corner $(DATASHEET_CORNERS) --samples 0)
 	$(call datasheet_run,dcgain,dcgain --corner $(DATASHEET_CORNERS) --samples 40)

@@ -18,7 +18,12 @@ RESPONSE_COLUMNS = ("frequency",) + tuple(f"{output}_db" for output in OUTPUTS) 
 TEMPERATURES = (27, -40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
 TEMPERATURE_COLUMNS = ("temperature_c", "f0_khz", "change_pct")
 DRIFT_LIMIT_PCT = 15
+TRIM_CODES = tuple(range(16))
+TRIM_TARGET_KHZ = 100
+TRIM_LIMIT_PCT = 5
+DEFAULT_TRIM = 9
 LARGEST_PLOT_BYTES = 200_000
+LARGEST_TRIM_PLOT_BYTES = 170_000
 
 # row of spec/values.csv, the run that made it, and its name in the table
 CHARACTERISTICS = (
@@ -144,6 +149,50 @@ def characteristic(values, row_name, path):
     }
 
 
+def read_trim(datasheet):
+    run = datasheet / "trim"
+    path = run / "spec/values.csv"
+    f0 = {}
+    chosen = {}
+    for row in read_values(run):
+        corner = corner_of(row["where"])
+        if corner != row["where"]:
+            continue
+        if row["row"].startswith("f0_at_trim"):
+            key = (int(row["row"][len("f0_at_trim"):]), corner)
+            table = f0
+        elif row["row"] in ("trim_code", "trim_f0", "trim_f0_error"):
+            key = (row["row"], corner)
+            table = chosen
+        else:
+            continue
+        if key in table:
+            raise DataError(f"{path}: {row['row']} at {corner} appears twice")
+        table[key] = row["value"]
+    missing = [f"f0 at TRIM {code} at {corner}" for corner in CORNERS for code in TRIM_CODES if (code, corner) not in f0]
+    missing += [f"{name} at {corner}" for corner in CORNERS for name in ("trim_code", "trim_f0", "trim_f0_error") if (name, corner) not in chosen]
+    if missing:
+        raise DataError(f"{path} has no " + ", ".join(missing))
+    result = {"f0": {}, "chosen": {}}
+    for corner in CORNERS:
+        values = [f0[(code, corner)] for code in TRIM_CODES]
+        if min(values) <= 0:
+            raise DataError(f"{path}: an f0 at {corner} is not positive")
+        code = chosen[("trim_code", corner)]
+        if code not in TRIM_CODES:
+            raise DataError(f"{path}: the chosen code at {corner} is {code:g}, not a TRIM code")
+        code = int(code)
+        # the chosen code must be the nearest and agree with its own f0 and residual
+        nearest = min(TRIM_CODES, key=lambda index: abs(values[index] - TRIM_TARGET_KHZ))
+        error = abs(chosen[("trim_f0", corner)] / TRIM_TARGET_KHZ - 1) * 100
+        if (code != nearest or not math.isclose(chosen[("trim_f0", corner)], values[code], rel_tol=1e-4)
+                or not math.isclose(chosen[("trim_f0_error", corner)], error, rel_tol=1e-3, abs_tol=1e-3)):
+            raise DataError(f"{path}: at {corner} the chosen code {code}, its f0 and its residual disagree with f0 against TRIM")
+        result["f0"][corner] = values
+        result["chosen"][corner] = {"code": code, "f0_khz": values[code], "error_pct": chosen[("trim_f0_error", corner)]}
+    return result, read_command(run)
+
+
 def read_characteristics(datasheet):
     table = []
     loaded = {}
@@ -234,9 +283,14 @@ def collect(datasheet):
     read_responses(datasheet)
     require_rows(datasheet / "temperature", ["temperature_change", "temperature_fixed_change"])
     read_drift(datasheet)
+    trim, trim_command = read_trim(datasheet)
     write_csv(datasheet / "characteristics.csv", CHARACTERISTIC_COLUMNS, table)
     rows = [{"code": code, **{corner: f0[corner][code] for corner in CORNERS}, "command": command} for code in CODES]
     write_csv(datasheet / "f0_code.csv", ("code",) + CORNERS + ("command",), rows)
+    rows = [{"trim": code, **{corner: trim["f0"][corner][code] for corner in CORNERS}, "command": trim_command} for code in TRIM_CODES]
+    write_csv(datasheet / "f0_trim.csv", ("trim",) + CORNERS + ("command",), rows)
+    rows = [{"corner": corner, **trim["chosen"][corner], "command": trim_command} for corner in CORNERS]
+    write_csv(datasheet / "trim_chosen.csv", ("corner", "code", "f0_khz", "error_pct", "command"), rows)
     return table, f0
 
 
@@ -311,13 +365,30 @@ def plot_drift(pyplot, drift, path):
     save(pyplot, figure, path)
 
 
-def save(pyplot, figure, path):
+def plot_trim(pyplot, trim, path):
+    figure, axes = pyplot.subplots(figsize=(8, 5), dpi=100)
+    low, high = TRIM_TARGET_KHZ * (1 - TRIM_LIMIT_PCT / 100), TRIM_TARGET_KHZ * (1 + TRIM_LIMIT_PCT / 100)
+    axes.axhspan(low, high, color="tab:green", alpha=0.15, label="100 kHz ±5 %")
+    axes.plot(TRIM_CODES, trim["f0"]["tt"], marker="o", label=CORNER_NAMES["tt"])
+    chosen = trim["chosen"]["tt"]
+    axes.plot([chosen["code"]], [chosen["f0_khz"]], marker="o", markersize=12, fillstyle="none", color="black", linestyle="none",
+              label=f"chosen code {chosen['code']}, {chosen['f0_khz']:.1f} kHz")
+    axes.set_xticks(TRIM_CODES)
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("band-pass f0 at code 15 (kHz)")
+    axes.set_title("f0 at code 15 against the process trim, extracted core, tt (1.8 V, 27 C)")
+    axes.grid(True, alpha=0.4)
+    axes.legend(loc="upper left")
+    save(pyplot, figure, path, LARGEST_TRIM_PLOT_BYTES)
+
+
+def save(pyplot, figure, path, largest=LARGEST_PLOT_BYTES):
     figure.tight_layout()
     figure.savefig(path, dpi=100, pil_kwargs={"optimize": True})
     pyplot.close(figure)
     size = path.stat().st_size
-    if size > LARGEST_PLOT_BYTES:
-        raise DataError(f"{path} is {size} bytes, more than {LARGEST_PLOT_BYTES}")
+    if size > largest:
+        raise DataError(f"{path} is {size} bytes, more than {largest}")
 
 
 def plots(datasheet, out):
@@ -325,6 +396,7 @@ def plots(datasheet, out):
     f0, _ = read_f0_codes(datasheet)
     responses, _ = read_responses(datasheet)
     drift, _ = read_drift(datasheet)
+    trim, _ = read_trim(datasheet)
     try:
         import matplotlib
     except ImportError:
@@ -332,10 +404,11 @@ def plots(datasheet, out):
     matplotlib.use("Agg")
     from matplotlib import pyplot
     out.mkdir(parents=True, exist_ok=True)
-    written = [out / "f0_code.png", out / "responses.png", out / "drift.png"]
+    written = [out / "f0_code.png", out / "responses.png", out / "drift.png", out / "f0_trim.png"]
     plot_f0_code(pyplot, f0, written[0])
     plot_responses(pyplot, responses, written[1])
     plot_drift(pyplot, drift, written[2])
+    plot_trim(pyplot, trim, written[3])
     return written
 
 
@@ -417,6 +490,17 @@ def make_datasheet(folder):
     write_temperature(folder / "temperature/spec/temperature/tt/f0_temperature.txt", 0.04)
     write_temperature(folder / "temperature/spec/temperature_fixed/tt/f0_temperature.txt", -0.2)
     write_values(folder / "temperature", [("temperature_change", "tt", 2.32, "%"), ("temperature_fixed_change", "tt", 13.4, "%")])
+    # f0 rises 4% a TRIM code, from 100 kHz at code 9 at tt, code 2 at slow_cold and code 13 at fast_hot
+    centre = {"tt": 9.25, "slow_cold": 2.0, "fast_hot": 13.0}
+    rows = []
+    for corner in CORNERS:
+        f0 = [100 * 1.04 ** (code - centre[corner]) for code in TRIM_CODES]
+        code = min(TRIM_CODES, key=lambda index: abs(f0[index] - 100))
+        rows += [(f"f0_at_trim{index}", corner, f"{value:.6g}", "kHz") for index, value in enumerate(f0)]
+        rows += [("trim_code", corner, code, ""), ("trim_f0", corner, f"{f0[code]:.6g}", "kHz"),
+                 ("trim_f0_error", corner, f"{abs(f0[code] - 100):.6g}", "%")]
+    rows += [("trim_code", "tt trim=0.0", 3, "")]
+    write_values(folder / "trim", rows)
 
 
 def expect_failure(action, words):
@@ -461,6 +545,46 @@ def test_drift(folder):
     drift, _ = read_drift(folder)
     assert drift["temperature"]["temperature_c"][0] == -40 and drift["temperature"]["temperature_c"][-1] == 85
     assert math.isclose(drift["temperature_fixed"]["change_pct"][-1], -11.6, abs_tol=1e-6), drift["temperature_fixed"]["change_pct"]
+
+
+def test_trim(folder):
+    trim, command = read_trim(folder)
+    assert [trim["chosen"][corner]["code"] for corner in CORNERS] == [9, 2, 13], trim["chosen"]
+    assert math.isclose(trim["chosen"]["tt"]["error_pct"], 100 - 100 * 1.04 ** -0.25, rel_tol=1e-4), trim["chosen"]["tt"]
+    assert math.isclose(trim["f0"]["fast_hot"][0], 100 * 1.04 ** -13, rel_tol=1e-5) and command.startswith("signoff sim ")
+    collect(folder)
+    with open(folder / "f0_trim.csv") as handle:
+        assert list(csv.DictReader(handle))[9]["tt"] == f"{100 * 1.04 ** -0.25:.6g}"
+    with open(folder / "trim_chosen.csv") as handle:
+        assert [entry["code"] for entry in csv.DictReader(handle)] == ["9", "2", "13"]
+
+
+def test_trim_missing_code(folder):
+    drop_lines(folder / "trim/spec/values.csv", 'f0_at_trim15,"slow_cold"')
+    expect_failure(lambda: read_trim(folder), "f0 at TRIM 15 at slow_cold")
+
+
+def test_trim_missing_choice(folder):
+    drop_lines(folder / "trim/spec/values.csv", 'trim_f0_error,"fast_hot"')
+    expect_failure(lambda: collect(folder), "trim_f0_error at fast_hot")
+
+
+def test_trim_choice_not_nearest(folder):
+    path = folder / "trim/spec/values.csv"
+    path.write_text(path.read_text().replace('trim_code,"tt",9', 'trim_code,"tt",10'))
+    expect_failure(lambda: read_trim(folder), "at tt the chosen code 10")
+
+
+def test_trim_residual_doubled(folder):
+    path = folder / "trim/spec/values.csv"
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith('trim_f0_error,"tt"'):
+            fields = line.split(",")
+            fields[2] = f"{2 * float(fields[2]):.6g}"
+            lines[index] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(lambda: read_trim(folder), "at tt the chosen code 9")
 
 
 def test_missing_code(folder):
@@ -521,6 +645,7 @@ def test_plots(folder):
     written = plots(folder, folder / "plots")
     for path in written:
         assert 1000 < path.stat().st_size < LARGEST_PLOT_BYTES, (path, path.stat().st_size)
+    assert (folder / "plots/f0_trim.png").stat().st_size < LARGEST_TRIM_PLOT_BYTES
 
 
 def test_no_partial_plots(folder):
