@@ -51,6 +51,11 @@ CASES = [
                 "trim_max_step_pct": None}},
     {"name": "trim_no_bandpass", "bench": "trim", "params": {"bp_sign": 0}, "expect": {
         "trim_code": None, "trim_f0_error_pct": None, "trim_min_step_pct": None, "trim_max_step_pct": None}},
+    {"name": "trim_switch_share", "bench": "trim_switch", "stand_in": ["ideal_trim_chain.spice"], "expect": {
+        "trim_chain_mv": (90.1, 90.4), "trim_switch_share_pct": (0.262, 0.267), "trim_switch_worst_drop_uv": (59.7, 60.2),
+        "trim_switch_ohm_bottom": (20, 60)}},
+    {"name": "trim_switch_no_current", "bench": "trim_switch", "stand_in": ["ideal_trim_chain.spice"],
+     "params": {"chain_current": 0}, "expect": {"trim_switch_share_pct": None, "trim_switch_worst_drop_uv": None}},
 
     # drift with the worst end hot or cold
     {"name": "drift_ideal", "bench": "drift", "expect": {"f0_drift_pct": (0, 0.05)}},
