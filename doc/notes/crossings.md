@@ -28,3 +28,15 @@ on the drawn core (the extracted netlist of nb_core, with nb_bias and nb_decode 
 At 85 C the same crossings gave bp_q up to 1.038 (ff_passives_low), ac worst errors up to 0.64 dB, lp_thd of -59.3 dBc at worst (ff_hot_low_supply) and tran worst errors up to 0.46 dB. The phase errors stayed under 6.7 degrees in ac and 1.8 degrees in tran. Every row of biquad.limits.toml and of the project's own that these benches print was met at every crossing, with the lowest THD margin at ss with high resistance and -40 C, where the constant-gm current is lowest against the tone. No block stopped working and nothing needed mending, so no crossing became a row.
 
 The same crossings were first run on the schematic with estimated wire loads, before the core was drawn, with 40 samples in every bench. They met the same rows, with a worst nominal THD of -56.6 dBc at ss_cold_high and a worst mismatch sample of -44.6 dBc at ff_cold.
+
+## Process trim
+
+The trim bench ran once at three crossings, on a copy of the limits under build/crossings/ built as `make crossings` builds it, with `signoff sim build/crossings/biquad.toml trim --corner ss_passives_high,ff_passives_low,ff_hot_low_supply -j 1 --out build/crossings/trim`. The bench picks at the crossing's own temperature (27 C or 85 C). A code inside 100 kHz ±5% exists at each of them.
+
+| Crossing | f0 untrimmed, TRIM 9 (kHz) | f0 at TRIM 0 to TRIM 15 (kHz) | Chosen code | f0 at the chosen code (kHz) | Residual (%) | Steps (%) |
+|---|---|---|---|---|---|---|
+| ss_passives_high | 78.90 | 58.83 to 103.49 | 14 | 98.36 | 1.64 | 2.83 to 5.21 |
+| ff_passives_low | 132.34 | 98.63 to 173.94 | 0 | 98.63 | 1.37 | 2.83 to 5.27 |
+| ff_hot_low_supply | 77.20 | 57.16 to 101.05 | 15 | 101.05 | 1.05 | 2.90 to 4.92 |
+
+Both ends of the trim are in use. ff_passives_low takes TRIM 0, and a part of it whose f0 lies more than 6.5% above the nominal would stay above 105 kHz. ff_hot_low_supply takes TRIM 15, and one more than 6.0% below the nominal would stay under 95 kHz. ff_hot_low_supply picks at 85 C. At fast_hot, TRIM 15 reads 4.9% higher at 27 C than at 85 C (139.48 kHz against 133.00 kHz in the drift run of doc/notes/trim.md), so a part calibrated at 27 C, as the datasheet asks, has more room at the top of the trim than this figure shows. This was not run at the crossing itself. ff_passives_low is at 27 C already.
