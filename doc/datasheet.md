@@ -28,6 +28,7 @@ Four transconductors set the response. Gm0 is an active resistor at the input no
 | ILP, IHP | output | low-pass and high-pass currents, inverted |
 | IBP, IBS, IAP | output | band-pass, band-stop and all-pass currents |
 | CODE0 to CODE3 | input | static frequency code at CMOS levels, CODE3 the most significant bit |
+| TRIM0 to TRIM3 | input | static process trim at CMOS levels, TRIM3 the most significant bit, default 9 |
 
 Each output delivers its current into a load held near VCM. The figures below use 10 kOhm of res_high_po to VCM on every output, read through a 0 V source in series with the load. The input is driven from a current source with 10 MOhm in parallel.
 
@@ -71,6 +72,43 @@ f0 is the geometric mean of the band-pass -3 dB edges, on the extracted core, fr
 The plots of this datasheet are drawn by doc/plots.py (`make datasheet-plots`) from the data of `make datasheet-data`.
 
 ![f0 against code](plots/f0_code.png)
+
+## Process trim
+
+TRIM0 to TRIM3 set the bias resistor once for each part, at test or by the system's own calibration, so that f0 at code 15 comes back to 100 kHz at any process corner. The calibration temperature is 27 C. The part is set at code 15 to the TRIM code whose band-pass f0 is nearest 100 kHz, and the code does not follow temperature afterwards. A higher TRIM removes segments from the resistor and raises f0. The default code is 9, the code nearest 100 kHz at tt. The figures of the other sections come from runs made before the trim was added, when the resistor was one chain of 84.6 kOhm, the value that TRIM 9 gives at tt.
+
+f0 at code 15 against TRIM at tt comes from the extracted core in `make datasheet-data` (`signoff sim build/datasheet/biquad.toml -j 2 trim --corner tt,slow_cold,fast_hot --out build/datasheet/trim`). One run steps all 16 codes, so mismatch would stay that of one part.
+
+| TRIM | f0 at code 15, tt (kHz) | Step from the code below (%) |
+|---|---|---|
+| 0 | 75.18 |  |
+| 1 | 77.30 | 2.82 |
+| 2 | 79.58 | 2.94 |
+| 3 | 81.98 | 3.02 |
+| 4 | 84.60 | 3.19 |
+| 5 | 87.35 | 3.25 |
+| 6 | 90.33 | 3.41 |
+| 7 | 93.51 | 3.52 |
+| 8 | 97.04 | 3.78 |
+| 9 | 100.78 | 3.85 |
+| 10 | 104.87 | 4.07 |
+| 11 | 109.31 | 4.23 |
+| 12 | 114.28 | 4.54 |
+| 13 | 119.65 | 4.70 |
+| 14 | 125.65 | 5.01 |
+| 15 | 132.21 | 5.22 |
+
+![f0 against TRIM](plots/f0_trim.png)
+
+The same run picks the code nearest 100 kHz at each corner's own temperature.
+
+| Corner | Chosen TRIM | f0 at code 15 (kHz) | Residual (%) |
+|---|---|---|---|
+| tt (1.8 V, 27 C) | 9 | 100.78 | 0.78 |
+| slow_cold (ss, 1.6 V, -40 C, low R and C) | 1 | 99.77 | 0.23 |
+| fast_hot (ff, 2.0 V, 85 C, high R, low C) | 9 | 100.60 | 0.60 |
+
+A step moves f0 by 2.8% to 5.4% at every corner, so the residual after trimming is at most about 2.7%. With the drift of f0 from -40 C to 85 C at TRIM 0 and TRIM 15, the trim holds 15% at every corner but one. At ss, 1.6 V with low resistance and TRIM 15, f0 falls 17.1% at 85 C, because the lowest resistor gives 2.7 uA of bias current, more than the core's headroom at 1.6 V allows. A part at that corner trims to a low code and never uses TRIM 15 (doc/notes/trim.md).
 
 ## Responses and temperature
 
