@@ -108,7 +108,7 @@ The same run picks the code nearest 100 kHz at each corner's own temperature.
 | slow_cold (ss, 1.6 V, -40 C, low R and C) | 1 | 99.77 | 0.23 |
 | fast_hot (ff, 2.0 V, 85 C, high R, low C) | 9 | 100.60 | 0.60 |
 
-A step moves f0 by 2.8% to 5.4% at every corner, so the residual after trimming is at most about 2.7%. With the drift of f0 from -40 C to 85 C at TRIM 0 and TRIM 15, the trim holds 15% at every corner but one. At ss, 1.6 V with low resistance and TRIM 15, f0 falls 17.1% at 85 C, because the lowest resistor gives 2.7 uA of bias current, more than the core's headroom at 1.6 V allows. A part at that corner trims to a low code and never uses TRIM 15 (doc/notes/trim.md).
+A step moves f0 by 2.8% to 5.4% at the three corners, so the residual after trimming is at most about 2.7%. With 40 mismatch samples at slow_cold and at fast_hot, every sample found a code within 100 kHz ±5%, with a residual of at most 1.95% (`make trim-mismatch`, doc/notes/trim.md). The drift of f0 from -40 C to 85 C stays within 15% at TRIM 0 and TRIM 15 at every corner but one. At ss, 1.6 V with low resistance and TRIM 15, f0 falls 17.1% at 85 C, because the lowest resistor gives 2.7 uA of bias current, more than the core's headroom at 1.6 V allows. A part at that corner trims to a low code and never uses TRIM 15 (doc/notes/trim.md).
 
 ## Responses and temperature
 
