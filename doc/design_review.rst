@@ -75,3 +75,7 @@ The plan was reviewed before design work by reading it against the specification
      - Moderate
      - No circuit change, since the range follows from running every pair at one overdrive. The datasheet gives THD at 0.3 uA and the input for -40 dBc at codes 0, 5, 10 and 15 at every corner (239 nA to 328 nA at code 0).
      - make linearity on the extracted core, doc/notes/linearity.md
+   * - The trim range assumed f0 ∝ 1/R, while gm follows R^-0.84 near 84.6 kOhm. TRIM 0 at slow_cold then left f0 about 1 kHz inside the ±5% row, and about one slow_cold part in five above it.
+     - Serious
+     - The range is sized with gm ∝ R^-0.84 from the widest f0 at 27 C plus 3 sigma of f0 mismatch, R from 1.43 to 0.71 times 84.6 kOhm in steps of one segment (about 4 kOhm). At slow_cold TRIM 0 gives 96.96 kHz, and in 40 mismatch samples at slow_cold and fast_hot every part found a code within 100 kHz ±5% (doc/notes/trim.md).
+     - trim at every corner (trim_f0_error, trim_steps, trim_steps_max), make trim-mismatch
