@@ -77,7 +77,7 @@ The plots of this datasheet are drawn by doc/plots.py (`make datasheet-plots`) f
 
 TRIM0 to TRIM3 set the bias resistor once for each part, at test or by the system's own calibration, so that f0 at code 15 comes back to 100 kHz at any process corner. The calibration temperature is 27 C. The part is set at code 15 to the TRIM code whose band-pass f0 is nearest 100 kHz, and the code does not follow temperature afterwards. A higher TRIM removes segments from the resistor and raises f0. The default code is 9, the code nearest 100 kHz at tt. The figures of the other sections come from runs made before the trim was added, when the resistor was one chain of 84.6 kOhm, the value that TRIM 9 gives at tt.
 
-f0 at code 15 against TRIM at tt comes from the extracted core in `make datasheet-data` (`signoff sim build/datasheet/biquad.toml -j 2 trim --corner tt,slow_cold,fast_hot --out build/datasheet/trim`). One run steps all 16 codes, so mismatch would stay that of one part.
+f0 at code 15 against TRIM at tt comes from the extracted core, from the trim step of `make datasheet-data` (`signoff sim build/datasheet/biquad.toml -j 2 trim --corner tt,slow_cold,fast_hot --out build/datasheet/trim`), which was run on its own after `make datasheet-config` at commit b830ae2, with its plot drawn by doc/plots.py from that data. One run steps all 16 codes, so mismatch would stay that of one part.
 
 | TRIM | f0 at code 15, tt (kHz) | Step from the code below (%) |
 |---|---|---|
