@@ -105,6 +105,7 @@ The project needs `signoff`, the sign-off command of this machine image, togethe
 | `make plots` | writes layout/nb_core.png from the drawn core, and the datasheet's plots from the data of `make datasheet-data` |
 | `make offset` | Gm3's code-0 range and the sigma of the DC current at V0, 200 samples at each corner |
 | `make dcgain-corners` | lp_dc_gain_200's 200 samples at slow_cold and fast_hot |
+| `make trim-mismatch` | the trim bench's chosen code and residual over 40 mismatch samples at slow_cold and fast_hot |
 | `make crossings` | the once-only runs at the crossings of tests/cases/crossing_corners.toml |
 | `make model-records` | f0 of the model at every code from -40 C to 85 C, its five responses and its THD against amplitude at every corner |
 | `make linearity` | low-pass THD against amplitude at codes 0, 5, 10 and 15, the input for -40 dBc and the usable input, on the extracted core |
