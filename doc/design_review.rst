@@ -79,3 +79,7 @@ The plan was reviewed before design work by reading it against the specification
      - Serious
      - A clamp in nb_core (XCLAMPN and XCLAMPP, driven by SLEEP and SLEEPB) ties IIN to VCM in power-down, drawn in the core. The standby bench prints V0's extremes and the supply current with the tone on and off. V0 stays within 7 mV of VCM and the supply current is the same to four digits with and without the tone at every corner (doc/notes/power-down.md).
      - standby at every corner (standby_current), loop and core on the extracted core with the clamp in place
+   * - The trim range assumed f0 ∝ 1/R, while gm follows R^-0.84 near 84.6 kOhm. TRIM 0 at slow_cold then left f0 about 1 kHz inside the ±5% row, and about one slow_cold part in five above it.
+     - Serious
+     - The range is sized with gm ∝ R^-0.84 from the widest f0 at 27 C plus 3 sigma of f0 mismatch, R from 1.43 to 0.71 times 84.6 kOhm in steps of one segment (about 4 kOhm). At slow_cold TRIM 0 gives 96.96 kHz, and in 40 mismatch samples at slow_cold and fast_hot every part found a code within 100 kHz ±5% (doc/notes/trim.md).
+     - trim at every corner (trim_f0_error, trim_steps, trim_steps_max), make trim-mismatch
