@@ -28,6 +28,9 @@ PATHS = [
     "gm3_bs", "gm3_ap", "gm3_v0", "gm3_lp",
 ]
 FORCED_NODES = ["v0", "sense", "v1", "v2"]
+TRIM_CODES = 16
+TRIM_STEP = 2e-3
+TRIM_TIMES = {"ib": 95e-6, "below": 145e-6, "above": 195e-6}
 RECORD_TEMPERATURES = [-40, 0, 27, 55, 85]
 RECORD_AMPLITUDES = [0.05e-6, 0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -179,10 +182,37 @@ def parameters(transfer_rows, response_rows, rows_by_node, nominal):
     return {"frequency": frequency, "nodes": nodes, "lags": lags, "tables": tables}
 
 
+def default_trim(text):
+    """The default trim code, from benches/trim.spice."""
+    found = re.findall(r"^\.param trim=(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1 or not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) >= TRIM_CODES:
+        raise BenchError(f"benches/trim.spice names the default trim as {found}, not one code from 0 to {TRIM_CODES - 1}")
+    return int(found[0])
+
+
+def trim_table(found, default):
+    """IB and the replica pair device's gm at each trim code, over their values at the default code."""
+    currents = {}
+    gms = {}
+    for code in range(TRIM_CODES):
+        names = [f"{quantity}_{code}" for quantity in TRIM_TIMES]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise BenchError("the trim run printed no " + " ".join(missing))
+        currents[code] = found[f"ib_{code}"]
+        gms[code] = (found[f"above_{code}"] - found[f"below_{code}"]) / (2 * TRIM_STEP)
+        if not (currents[code] > 0 and gms[code] > 0):
+            raise BenchError(f"trim code {code} gives IB {currents[code]:g} A and gm {gms[code]:g} S, not both positive")
+    return {code: (currents[code] / currents[default], gms[code] / gms[default]) for code in range(TRIM_CODES)}
+
+
 def write_parameters(path, model):
     lines = [f"# written by benches/model.py from block simulations, at {model['frequency']:.6g} Hz"]
     for name in ["c0", "c2", "r2", "c3", "r3"]:
         lines.append(f"{name} {model['nodes'][name]:.9e}")
+    lines.append(f"trim_default {model['trim_default']}")
+    for code, (current, gm) in sorted(model["trim"].items()):
+        lines.append(f"trim {code} ib {current:.9e} gm {gm:.9e}")
     for name in PATHS:
         table = model["tables"][name]
         lines.append(f"path {name} tau {model['lags'][name][1]:.6e} points {len(table)}")
@@ -242,6 +272,27 @@ def block_runs(env, folder, code, temperature):
     return transfer, response
 
 
+def trim_runs(env, folder, temperature):
+    """nb_bias at every trim code in one deck, each with its tail diode and a unit as the pair device's replica."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    text = deck_head(env, temperature, "nerve-biquad model trim", ["cells/nb_unit.spice"])
+    text += (ROOT / "benches/model_trim.spice").read_text()
+    control = [".control", "set num_threads=1", "set numdgt=12", "tran 0.5u 200u"]
+    for code in range(TRIM_CODES):
+        text += (f"Xtrim{code} vdd 0 vcm inp ib{code} vbn{code} dp{code} dn{code} nb_bias_replica trim={code}\n"
+                 f"Vib{code} ib{code} vbn{code} 0\nVdp{code} dp{code} vcm 0\nVdn{code} dn{code} vcm 0\n")
+        # each source carries minus its device's drain current
+        control.append(f"let difference_{code} = i(Vdn{code}) - i(Vdp{code})")
+        control.append(f"meas tran ib_{code} find i(Vib{code}) at={TRIM_TIMES['ib']:g}")
+        for quantity in ["below", "above"]:
+            control.append(f"meas tran {quantity}_{code} find difference_{code} at={TRIM_TIMES[quantity]:g}")
+        control.append(f"print ib_{code} below_{code} above_{code}")
+    text += "\n".join(control + [".endc", ".end"]) + "\n"
+    found = figures(run_ngspice(folder, "trim", text, []))
+    return trim_table(found, default_trim((ROOT / "benches/trim.spice").read_text()))
+
+
 def admittance_runs(env, folder, code, temperature):
     text = deck_head(env, temperature, "nerve-biquad model node admittance", [])
     text += f".param code={code}\n" + (ROOT / "benches/model_admittance.spice").read_text().replace("$ROOT", str(ROOT))
@@ -282,12 +333,14 @@ def nominal_centre(code):
     return 100e3 * (5 + code) / 20
 
 
-def characterise(env, folder, code, temperature):
+def characterise(env, folder, code, temperature, trim):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     transfer, response = block_runs(env, folder, code, temperature)
     rows_by_node = admittance_runs(env, folder, code, temperature)
     model = parameters(transfer, response, rows_by_node, nominal_centre(code))
+    model["trim"] = trim
+    model["trim_default"] = default_trim((ROOT / "benches/trim.spice").read_text())
     parameter_file = folder / "parameters.txt"
     write_parameters(parameter_file, model)
     return model, parameter_file
@@ -296,7 +349,9 @@ def characterise(env, folder, code, temperature):
 def agreement(env):
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     code = 15
-    model, parameter_file = characterise(env, folder, code, float(env["SIGNOFF_TEMP"]))
+    temperature = float(env["SIGNOFF_TEMP"])
+    trim = trim_runs(env, folder, temperature)
+    model, parameter_file = characterise(env, folder, code, temperature, trim)
     compile_model(folder)
     found = run_model(folder, parameter_file, ["+mode=f0"], ["bp_f0_khz", "bp_q"])
     core = core_run(env, folder, code)
@@ -312,6 +367,9 @@ def agreement(env):
     for ota, path in [("gm0", "gm0_v0"), ("gm1", "gm1_v1"), ("gm2", "gm2_v2"), ("gm3", "gm3_v0")]:
         print(f"{ota}_us = {abs(lags[path][0]) * 1e6:.4f}")
         print(f"{ota}_tau_ns = {lags[path][1] * 1e9:.3f}")
+    for code, (current, gm) in sorted(trim.items()):
+        print(f"trim{code}_ib_ratio = {current:.5f}")
+        print(f"trim{code}_gm_ratio = {gm:.5f}")
 
 
 def records(env):
@@ -329,9 +387,10 @@ def records(env):
     temperatures = sorted(set(RECORD_TEMPERATURES + [corner_temperature]))
     centres = {}
     for temperature in temperatures:
+        trim = trim_runs(env, folder / f"t{temperature:g}_trim", temperature)
         for code in range(16):
             work = folder / f"t{temperature:g}_code{code}"
-            model, parameter_file = characterise(env, work, code, temperature)
+            model, parameter_file = characterise(env, work, code, temperature, trim)
             (work / "measure.vvp").unlink(missing_ok=True)
             (work / "measure.vvp").symlink_to(folder / "measure.vvp")
             found = run_model(work, parameter_file, ["+mode=f0"], ["bp_f0_khz", "bp_q"])

@@ -1,5 +1,10 @@
 module nb_biquad (
   input  real iin,
+  input  logic pd,
+  input  logic trim0,
+  input  logic trim1,
+  input  logic trim2,
+  input  logic trim3,
   output real ilp,
   output real ihp,
   output real ibp,
@@ -11,6 +16,7 @@ module nb_biquad (
 
   localparam int MAX_POINTS = 4001;
   localparam int MAX_TOKENS = 8;
+  localparam int TRIM_CODES = 16;
 
   // nodes that drive the paths
   localparam int NODE_V0 = 0;
@@ -42,6 +48,13 @@ module nb_biquad (
   real v0_lowest;
   real v0_highest;
   bit loaded = 0;
+
+  // IB and the pair device's gm at each trim code, over their values at the default code
+  int trim_default;
+  real trim_current [0:TRIM_CODES-1];
+  real trim_gm [0:TRIM_CODES-1];
+  real integrator_current_scale = 1.0;
+  real integrator_voltage_scale = 1.0;
 
   real time_step = 0.0;
 
@@ -197,6 +210,16 @@ module nb_biquad (
     return text.atoi();
   endfunction
 
+  function automatic int trim_code_number(input string text, input string where);
+    bit whole;
+    whole = text.len() > 0 && text.len() <= 2;
+    for (int position = 0; position < text.len(); position++)
+      if (!is_digit(text[position])) whole = 0;
+    if (!whole || text.atoi() >= TRIM_CODES)
+      $fatal(1, "nb_biquad: %s: trim code %s is not a whole number from 0 to %0d", where, text, TRIM_CODES - 1);
+    return text.atoi();
+  endfunction
+
   function automatic real number(input string text, input string where, input string what);
     if (!is_number(text)) $fatal(1, "nb_biquad: %s: %s %s is not a number", where, what, text);
     return text.atoreal();
@@ -213,6 +236,9 @@ module nb_biquad (
     int path;
     int scalar_line [0:SCALARS-1];
     int path_line [0:PATHS-1];
+    int trim_line [0:TRIM_CODES-1];
+    int trim_default_line;
+    int code;
     real value;
     real voltage;
 
@@ -222,6 +248,8 @@ module nb_biquad (
     if (file == 0) $fatal(1, "nb_biquad: cannot open parameter file '%s'", file_name);
     for (scalar = 0; scalar < SCALARS; scalar++) scalar_line[scalar] = 0;
     for (path = 0; path < PATHS; path++) path_line[path] = 0;
+    for (code = 0; code < TRIM_CODES; code++) trim_line[code] = 0;
+    trim_default_line = 0;
     line_number = 0;
     reading = -1;
     points_read = 0;
@@ -235,7 +263,7 @@ module nb_biquad (
 
       // a table point
       if (reading >= 0) begin
-        if (token[0] == "path" || scalar_index(token[0]) >= 0)
+        if (token[0] == "path" || token[0] == "trim" || token[0] == "trim_default" || scalar_index(token[0]) >= 0)
           $fatal(1, "nb_biquad: %s: path %s ends after %0d of its %0d points", where, path_name(reading), points_read, points[reading]);
         if (tokens != 2)
           $fatal(1, "nb_biquad: %s: point %0d of path %s has %0d fields instead of 'voltage current'", where, points_read + 1, path_name(reading), tokens);
@@ -253,6 +281,29 @@ module nb_biquad (
         table_current[reading][points_read] = value;
         points_read++;
         if (points_read == points[reading]) reading = -1;
+        continue;
+      end
+
+      // a trim code
+      if (token[0] == "trim") begin
+        if (tokens != 6 || token[2] != "ib" || token[4] != "gm")
+          $fatal(1, "nb_biquad: %s: a trim line must read 'trim CODE ib RATIO gm RATIO'", where);
+        code = trim_code_number(token[1], where);
+        if (trim_line[code] != 0)
+          $fatal(1, "nb_biquad: %s: trim code %0d appears again, first at line %0d", where, code, trim_line[code]);
+        trim_line[code] = line_number;
+        trim_current[code] = number(token[3], where, "IB ratio");
+        trim_gm[code] = number(token[5], where, "gm ratio");
+        if (!(trim_current[code] > 0.0 && trim_gm[code] > 0.0))
+          $fatal(1, "nb_biquad: %s: the ratios of trim code %0d are not both positive", where, code);
+        continue;
+      end
+      if (token[0] == "trim_default") begin
+        if (tokens != 2) $fatal(1, "nb_biquad: %s: trim_default takes one code, found %0d fields", where, tokens);
+        if (trim_default_line != 0)
+          $fatal(1, "nb_biquad: %s: trim_default appears again, first at line %0d", where, trim_default_line);
+        trim_default_line = line_number;
+        trim_default = trim_code_number(token[1], where);
         continue;
       end
 
@@ -302,6 +353,12 @@ module nb_biquad (
       if (scalar_line[scalar] == 0) $fatal(1, "nb_biquad: %s: %s is missing", file_name, scalar_name(scalar));
     for (path = 0; path < PATHS; path++)
       if (path_line[path] == 0) $fatal(1, "nb_biquad: %s: path %s is missing", file_name, path_name(path));
+    if (trim_default_line == 0) $fatal(1, "nb_biquad: %s: trim_default is missing", file_name);
+    for (code = 0; code < TRIM_CODES; code++)
+      if (trim_line[code] == 0) $fatal(1, "nb_biquad: %s: trim code %0d is missing", file_name, code);
+    if ($abs(trim_current[trim_default] - 1.0) > 1.0e-6 || $abs(trim_gm[trim_default] - 1.0) > 1.0e-6)
+      $fatal(1, "nb_biquad: %s: the ratios at the default trim code %0d are %g and %g, not 1", file_name, trim_default,
+             trim_current[trim_default], trim_gm[trim_default]);
 
     // span of the V0 tables
     v0_lowest = first_voltage[GM0_V0];
@@ -366,6 +423,51 @@ module nb_biquad (
     end
   endtask
 
+  // trim
+
+  // Icarus's $isunknown reports these pins unknown whatever they hold, so the reduction tests them instead.
+  function automatic int trim_code();
+    if ((^{trim3, trim2, trim1, trim0}) === 1'bx) $fatal(1, "nb_biquad: TRIM0 to TRIM3 are not all driven");
+    return {trim3, trim2, trim1, trim0};
+  endfunction
+
+  // the paths of Gm2 and Gm3
+  function automatic bit integrating(input int path);
+    return driving_node(path) != NODE_V0;
+  endfunction
+
+  // Each step reads the pins once, because a lookup that read them would slow the model by a third.
+  task automatic read_trim;
+    integrator_current_scale = trim_current[trim_code()];
+    integrator_voltage_scale = trim_gm[trim_code()] / trim_current[trim_code()];
+  endtask
+
+  function automatic real current_scale(input int path);
+    if (!integrating(path)) return 1.0;
+    return integrator_current_scale;
+  endfunction
+
+  function automatic real voltage_scale(input int path);
+    if (!integrating(path)) return 1.0;
+    return integrator_voltage_scale;
+  endfunction
+
+  // TRIM moves R in nb_bias and scales the tails of every OTA with IB and their pairs' gm with the constant-gm law.
+  // A path of Gm2 or Gm3 then delivers ib * table(gm / ib * v), whose slope is gm times the table's and whose tail is ib times.
+  // Gm0 and Gm1 scale alike, and only their ratio enters H0, f0 and Q, so their tables stay at the default code.
+  function automatic real transfer(input int path, input real voltage);
+    return current_scale(path) * lookup(path, voltage_scale(path) * voltage);
+  endfunction
+
+  function automatic real transfer_slope(input int path, input real voltage);
+    return current_scale(path) * voltage_scale(path) * table_slope(path, voltage_scale(path) * voltage);
+  endfunction
+
+  task automatic transfer_root(input int path, input real current, output real voltage, output bit found);
+    table_root(path, current / current_scale(path), voltage, found);
+    voltage = voltage / voltage_scale(path);
+  endtask
+
   // stepping
 
   function automatic real node_voltage(input int node, input real node_v0, input real node_v1, input real node_v2);
@@ -380,13 +482,13 @@ module nb_biquad (
   // The literal form would put a right-half-plane pole on the Gm0 loop at V0, so it is not used.
   function automatic real lagged(input int path, input real voltage);
     real ratio;
-    if (tau[path] == 0.0) return lookup(path, voltage);
+    if (tau[path] == 0.0) return transfer(path, voltage);
     if (!history) begin
       ratio = tau[path] / time_step;
-      return (lookup(path, voltage) + ratio * path_current[path]) / (1.0 + ratio);
+      return (transfer(path, voltage) + ratio * path_current[path]) / (1.0 + ratio);
     end
     ratio = tau[path] / (2.0 * time_step);
-    return (lookup(path, voltage) + ratio * (4.0 * path_current[path] - previous_current[path])) / (1.0 + 3.0 * ratio);
+    return (transfer(path, voltage) + ratio * (4.0 * path_current[path] - previous_current[path])) / (1.0 + 3.0 * ratio);
   endfunction
 
   function automatic real v0_charging(input real next_v0);
@@ -461,7 +563,16 @@ module nb_biquad (
     return bisect_v0();
   endfunction
 
+  // Power-down turns every tail off, so no output carries current.
   task automatic update_outputs;
+    if (pd === 1'b1) begin
+      ilp = 0.0;
+      ihp = 0.0;
+      ibp = 0.0;
+      ibs = 0.0;
+      iap = 0.0;
+      return;
+    end
     ilp = path_current[GM3_LP];
     ihp = path_current[GM1_HP];
     ibp = path_current[GM2_BP];
@@ -476,10 +587,20 @@ module nb_biquad (
     v0_slope = 0.0;
   endtask
 
+  // power-down takes effect between steps as well
+  always @(pd) update_outputs();
+
+  // In power-down nothing charges or discharges V0, V1 and V2 and no lag moves, so every state holds until PD falls.
   task automatic advance;
     real next_v0;
     if (!loaded) $fatal(1, "nb_biquad: advance before a parameter file is loaded");
     if (!(time_step > 0.0)) $fatal(1, "nb_biquad: advance before the time step is set");
+    if (pd !== 1'b0 && pd !== 1'b1) $fatal(1, "nb_biquad: PD is not driven");
+    read_trim();
+    if (pd) begin
+      update_outputs();
+      return;
+    end
 
     next_v0 = solve_v0();
     void'(v0_residual(next_v0));
@@ -512,14 +633,16 @@ module nb_biquad (
   task automatic find_operating_point;
     bit found;
     if (!loaded) $fatal(1, "nb_biquad: operating point before a parameter file is loaded");
-    table_root(GM1_V1, 0.0, v0, found);
+    if (pd !== 1'b0 && pd !== 1'b1) $fatal(1, "nb_biquad: PD is not driven");
+    read_trim();
+    transfer_root(GM1_V1, 0.0, v0, found);
     if (!found) $fatal(1, "nb_biquad: no DC point, path gm1_v1 never crosses zero current so C2 cannot settle");
-    table_root(GM2_V2, 0.0, v1, found);
+    transfer_root(GM2_V2, 0.0, v1, found);
     if (!found) $fatal(1, "nb_biquad: no DC point, path gm2_v2 never crosses zero current so C3 cannot settle");
-    table_root(GM3_V0, -(iin + lookup(GM0_V0, v0) + lookup(GM2_V0, v1)), v2, found);
+    transfer_root(GM3_V0, -(iin + transfer(GM0_V0, v0) + transfer(GM2_V0, v1)), v2, found);
     if (!found) $fatal(1, "nb_biquad: no DC point, path gm3_v0 cannot cancel the DC current at V0");
     for (int path = 0; path < PATHS; path++)
-      path_current[path] = lookup(path, node_voltage(driving_node(path), v0, v1, v2));
+      path_current[path] = transfer(path, node_voltage(driving_node(path), v0, v1, v2));
     vc2 = v1 - r2 * path_current[GM1_V1];
     vc3 = v2 - r3 * path_current[GM2_V2];
     previous_v0 = v0;
@@ -556,8 +679,9 @@ module nb_biquad (
     real term_imaginary;
 
     omega = 2.0 * PI * frequency;
+    read_trim();
     for (int path = 0; path < PATHS; path++) begin
-      slope = table_slope(path, node_voltage(driving_node(path), v0, v1, v2));
+      slope = transfer_slope(path, node_voltage(driving_node(path), v0, v1, v2));
       denominator = 1.0 + omega * tau[path] * omega * tau[path];
       gain_real[path] = slope / denominator;
       gain_imaginary[path] = -slope * omega * tau[path] / denominator;
@@ -588,6 +712,7 @@ module nb_biquad (
       response_real[index] = 0.0;
       response_imaginary[index] = 0.0;
     end
+    if (pd === 1'b1) return;
     for (int path = 0; path < PATHS; path++) begin
       case (driving_node(path))
         NODE_V0: multiply(gain_real[path], gain_imaginary[path], v0_real, v0_imaginary, term_real, term_imaginary);
@@ -609,11 +734,12 @@ module nb_biquad (
     real gm2_feedback;
     real gm3_feedback;
     real product;
-    gm0 = -table_slope(GM0_V0, v0);
-    gm1 = -table_slope(GM1_V1, v0);
-    gm2 = -table_slope(GM2_V2, v1);
-    gm2_feedback = table_slope(GM2_V0, v1);
-    gm3_feedback = -table_slope(GM3_V0, v2);
+    read_trim();
+    gm0 = -transfer_slope(GM0_V0, v0);
+    gm1 = -transfer_slope(GM1_V1, v0);
+    gm2 = -transfer_slope(GM2_V2, v1);
+    gm2_feedback = transfer_slope(GM2_V0, v1);
+    gm3_feedback = -transfer_slope(GM3_V0, v2);
     omega0 = 0.0;
     bandwidth = 0.0;
     if (!(gm0 > 0.0)) return;

@@ -16,6 +16,11 @@ module nb_biquad_measure;
   localparam real SETTLE_TIME_CONSTANTS = 20.0;
 
   real iin = 0.0;
+  logic pd = 1'b0;
+  logic trim0 = 1'b0;
+  logic trim1 = 1'b0;
+  logic trim2 = 1'b0;
+  logic trim3 = 1'b0;
   real ilp;
   real ihp;
   real ibp;
@@ -24,6 +29,11 @@ module nb_biquad_measure;
 
   nb_biquad model (
     .iin(iin),
+    .pd(pd),
+    .trim0(trim0),
+    .trim1(trim1),
+    .trim2(trim2),
+    .trim3(trim3),
     .ilp(ilp),
     .ihp(ihp),
     .ibp(ibp),
@@ -32,6 +42,9 @@ module nb_biquad_measure;
   );
 
   real steps_per_period = 500.0;
+
+  // the trim code to run at, or the parameter file's default where negative
+  int trim_request = -1;
   real omega0_estimate;
   real bandwidth_estimate;
   real decay_rate;
@@ -64,8 +77,17 @@ module nb_biquad_measure;
     endcase
   endfunction
 
+  // Whole variables on the model's pins, because Icarus passes them on at once and a bit of a vector only after a delay.
+  task automatic drive_trim(input int code);
+    trim0 = code[0];
+    trim1 = code[1];
+    trim2 = code[2];
+    trim3 = code[3];
+  endtask
+
   task automatic prepare(input string params);
     model.load(params);
+    drive_trim(trim_request < 0 ? model.trim_default : trim_request);
     iin = 0.0;
     model.find_operating_point();
     model.small_signal(omega0_estimate, bandwidth_estimate);
@@ -357,6 +379,7 @@ module nb_biquad_measure;
     string params;
     string mode;
     string frequencies;
+    string text;
     real f0;
     real quality;
     real tone;
@@ -367,6 +390,12 @@ module nb_biquad_measure;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "nb_biquad_measure: +mode= is missing (f0, response or thd)");
     if (mode != "f0" && mode != "response" && mode != "thd")
       $fatal(1, "nb_biquad_measure: unknown +mode=%s (f0, response or thd)", mode);
+    if ($value$plusargs("trim=%s", text)) begin
+      if (text.len() == 0 || text.len() > 2 || !model.is_digit(text[0]) || (text.len() == 2 && !model.is_digit(text[1]))
+          || text.atoi() > 15)
+        $fatal(1, "nb_biquad_measure: +trim=%s is not a trim code from 0 to 15", text);
+      trim_request = text.atoi();
+    end
 
     if (mode == "f0") begin
       prepare(params);

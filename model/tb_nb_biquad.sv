@@ -6,6 +6,8 @@ module tb_nb_biquad;
 
   localparam real CAPACITANCE = 20.0e-12;
   localparam real GM_CODE15 = 2.0 * PI * 100.0e3 * CAPACITANCE;
+  localparam int TRIM_CODES = 16;
+  localparam int TRIM_DEFAULT = 9;
 
   string work;
   string only;
@@ -24,6 +26,8 @@ module tb_nb_biquad;
   real c3;
   real r3;
   int table_points;
+  real trim_current [0:TRIM_CODES-1];
+  real trim_gm [0:TRIM_CODES-1];
 
   // lag-free 100 kHz reference
   bit have_reference = 0;
@@ -65,6 +69,10 @@ module tb_nb_biquad;
     c3 = CAPACITANCE;
     r3 = 0.0;
     table_points = 401;
+    for (int code = 0; code < TRIM_CODES; code++) begin
+      trim_current[code] = 1.0;
+      trim_gm[code] = 1.0;
+    end
   endtask
 
   // A defect names one slip that the load must refuse, or is empty for a good file.
@@ -87,6 +95,18 @@ module tb_nb_biquad;
     $fdisplay(file, "c3 %.6e", c3);
     if (defect != "scalar") $fdisplay(file, "r3 %.6e", r3);
     $fdisplay(file, "");
+    if (defect != "trim_absent") begin
+      $fdisplay(file, "trim_default %0d", TRIM_DEFAULT);
+      for (int code = 0; code < TRIM_CODES; code++) begin
+        if (defect == "trim_missing" && code == 4) continue;
+        if (defect == "trim_garbled" && code == 12) $fdisplay(file, "trim %0d ib %.9e gm 1.1O", code, trim_current[code]);
+        else if (defect == "trim_default_ratio" && code == TRIM_DEFAULT) $fdisplay(file, "trim %0d ib 1.02 gm 1", code);
+        else $fdisplay(file, "trim %0d ib %.9e gm %.9e", code, trim_current[code], trim_gm[code]);
+        if (defect == "trim_repeated" && code == 3) $fdisplay(file, "trim %0d ib %.9e gm %.9e", code, trim_current[code], trim_gm[code]);
+      end
+      if (defect == "trim_code") $fdisplay(file, "trim 16 ib 1 gm 1");
+      $fdisplay(file, "");
+    end
     step = 0.8 / (table_points - 1);
     for (int path = 0; path < PATHS; path++) begin
       stage = transconductor(path);
@@ -340,6 +360,137 @@ module tb_nb_biquad;
     end
   endtask
 
+  // PD zeroes every output at once and holds every state, and on release the filter goes on from the held states,
+  // so its outputs after PD repeat those of a run that never had it.
+  task automatic power_down;
+    localparam int BEFORE = 300;
+    localparam int HELD = 200;
+    localparam int AFTER = 400;
+    localparam real STEP = 50.0e-9;
+    string file_name;
+    real time_step;
+    real reference_output [0:OUTPUTS-1][0:AFTER-1];
+    real held_state [0:4];
+    real held_current [0:PATHS-1];
+    real largest;
+    real on_entry;
+    real while_held;
+    real state_moved;
+    real after_release;
+    if (!selected("power_down")) return;
+    typical(15);
+    file_name = write_params("power_down", "");
+
+    // without power-down
+    bench.prepare(file_name);
+    time_step = 1.0 / (bench.steps_per_period * bench.estimated_f0());
+    bench.model.set_time_step(time_step);
+    bench.model.find_operating_point();
+    bench.iin = STEP;
+    for (int step = 0; step < BEFORE; step++) bench.model.advance();
+    largest = 0.0;
+    for (int step = 0; step < AFTER; step++) begin
+      bench.model.advance();
+      for (int index = 0; index < OUTPUTS; index++) begin
+        reference_output[index][step] = bench.output_current(index);
+        if ($abs(reference_output[index][step]) > largest) largest = $abs(reference_output[index][step]);
+      end
+    end
+
+    // the same run with PD high between the two parts, the input still flowing
+    bench.prepare(file_name);
+    bench.model.set_time_step(time_step);
+    bench.model.find_operating_point();
+    bench.iin = STEP;
+    for (int step = 0; step < BEFORE; step++) bench.model.advance();
+    held_state[0] = bench.model.v0;
+    held_state[1] = bench.model.vc2;
+    held_state[2] = bench.model.vc3;
+    held_state[3] = bench.model.v1;
+    held_state[4] = bench.model.v2;
+    for (int path = 0; path < PATHS; path++) held_current[path] = bench.model.path_current[path];
+    bench.pd = 1'b1;
+    #1;
+    on_entry = 0.0;
+    for (int index = 0; index < OUTPUTS; index++) on_entry = on_entry + $abs(bench.output_current(index));
+    while_held = 0.0;
+    for (int step = 0; step < HELD; step++) begin
+      bench.model.advance();
+      for (int index = 0; index < OUTPUTS; index++)
+        if ($abs(bench.output_current(index)) > while_held) while_held = $abs(bench.output_current(index));
+    end
+    state_moved = $abs(bench.model.v0 - held_state[0]) + $abs(bench.model.vc2 - held_state[1])
+                  + $abs(bench.model.vc3 - held_state[2]) + $abs(bench.model.v1 - held_state[3])
+                  + $abs(bench.model.v2 - held_state[4]);
+    for (int path = 0; path < PATHS; path++)
+      state_moved = state_moved + $abs(bench.model.path_current[path] - held_current[path]);
+    bench.pd = 1'b0;
+    #1;
+    after_release = 0.0;
+    for (int step = 0; step < AFTER; step++) begin
+      bench.model.advance();
+      for (int index = 0; index < OUTPUTS; index++)
+        if ($abs(bench.output_current(index) - reference_output[index][step]) > after_release)
+          after_release = $abs(bench.output_current(index) - reference_output[index][step]);
+    end
+    bench.iin = 0.0;
+
+    check("power_down_reference_moves", largest > 0.1 * STEP, "an output above 5 nA", largest);
+    check("power_down_zero_at_once", on_entry == 0.0, "every output at 0 A as PD rises", on_entry);
+    check("power_down_zero_held", while_held == 0.0, "every output at 0 A while PD is high", while_held);
+    check("power_down_states_held", state_moved == 0.0, "V0, V1, V2, C2, C3 and every lag unchanged", state_moved);
+    check("power_down_resumes", after_release <= 1.0e-9 * largest, "the run without PD within 1e-9 of its largest output",
+          after_release / largest);
+  endtask
+
+  // TRIM scales Gm2 and Gm3 by the tabled gm ratio and their tails by the IB ratio, so f0 follows the square root of
+  // the product of the two Gm scales, Q stays, and Gm0 and Gm1 are left as they are.
+  task automatic trim_scaling;
+    string file_name;
+    real f0_default;
+    real q_default;
+    real f0_code;
+    real q_code;
+    real slope_default;
+    real tail_default;
+    real gm1_default;
+    if (!selected("trim_scaling")) return;
+    reference();
+    ideal(100.0e3);
+    trim_current[0] = 2.0;
+    trim_gm[0] = 2.0;
+    trim_current[4] = 0.6;
+    trim_gm[4] = 0.75;
+    trim_current[15] = 1.44;
+    trim_gm[15] = 1.21;
+    file_name = write_params("trim_scaling", "");
+
+    measure(file_name, f0_default, q_default);
+    check_relative("trim_default_f0", f0_reference, f0_default, 1.0e-6);
+    slope_default = bench.model.transfer_slope(GM2_V2, 0.0);
+    tail_default = bench.model.transfer(GM3_LP, 0.4);
+    gm1_default = bench.model.transfer(GM1_V1, 0.1);
+
+    bench.trim_request = 0;
+    measure(file_name, f0_code, q_code);
+    check_relative("trim_doubled_gm_doubles_f0", 2.0, f0_code / f0_default, 0.002);
+    check_relative("trim_doubled_gm_q", q_default, q_code, 0.005);
+
+    bench.trim_request = 15;
+    measure(file_name, f0_code, q_code);
+    check_relative("trim15_f0_ratio", 1.21, f0_code / f0_default, 0.002);
+    check_relative("trim15_q", q_default, q_code, 0.005);
+
+    bench.trim_request = 4;
+    measure(file_name, f0_code, q_code);
+    check_relative("trim4_f0_ratio", 0.75, f0_code / f0_default, 0.002);
+    check_relative("trim4_q", q_default, q_code, 0.005);
+    check_relative("trim4_gm_ratio", 0.75, bench.model.transfer_slope(GM2_V2, 0.0) / slope_default, 1.0e-9);
+    check_relative("trim4_tail_ratio", 0.6, bench.model.transfer(GM3_LP, 0.4) / tail_default, 1.0e-9);
+    check_relative("trim4_gm1_unchanged", gm1_default, bench.model.transfer(GM1_V1, 0.1), 1.0e-12);
+    bench.trim_request = -1;
+  endtask
+
   task automatic thd_known_answer;
     localparam int COUNT = 1000;
     real angle;
@@ -395,6 +546,16 @@ module tb_nb_biquad;
     void'(write_params("defect_scalar", "scalar"));
     void'(write_params("defect_count", "count"));
     void'(write_params("defect_spacing", "spacing"));
+    void'(write_params("defect_trim_absent", "trim_absent"));
+    void'(write_params("defect_trim_missing", "trim_missing"));
+    void'(write_params("defect_trim_garbled", "trim_garbled"));
+    void'(write_params("defect_trim_repeated", "trim_repeated"));
+    void'(write_params("defect_trim_default", "trim_default_ratio"));
+    void'(write_params("defect_trim_code", "trim_code"));
+    ideal(100.0e3);
+    trim_current[15] = 1.44;
+    trim_gm[15] = 1.21;
+    void'(write_params("trim_121", ""));
   endtask
 
   initial begin
@@ -414,6 +575,8 @@ module tb_nb_biquad;
     response_agreement("response_parasitics", 1.0e-12);
     thd_known_answer();
     thd_tail();
+    power_down();
+    trim_scaling();
 
     if (cases_run == 0) $fatal(1, "tb_nb_biquad: no case is named %s", only);
     if (failures > 0) $fatal(1, "tb_nb_biquad: %0d of %0d checks failed", failures, checks);

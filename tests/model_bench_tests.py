@@ -172,6 +172,73 @@ def case_environment_missing():
         model.os.environ.update(saved)
 
 
+def trim_figures(currents, gms):
+    """What the trim run prints for the given IB and gm at each code."""
+    found = {}
+    for code in range(model.TRIM_CODES):
+        found[f"ib_{code}"] = currents[code]
+        found[f"below_{code}"] = -gms[code] * model.TRIM_STEP + 3e-9
+        found[f"above_{code}"] = gms[code] * model.TRIM_STEP + 3e-9
+    return found
+
+
+def case_trim_known_ratio():
+    currents = [1e-6 * (1 + 0.07 * (code - 9)) for code in range(16)]
+    gms = [0.674e-6 * (1 + 0.04 * (code - 9)) for code in range(16)]
+    table = model.trim_table(trim_figures(currents, gms), 9)
+    return (close(table[0][0], 0.37, 1e-9) and close(table[0][1], 0.64, 1e-9)
+            and close(table[15][0], 1.42, 1e-9) and close(table[15][1], 1.24, 1e-9)
+            and table[9] == (1.0, 1.0))
+
+
+def case_trim_factor_two():
+    currents = [1e-6] * 16
+    gms = [0.674e-6] * 16
+    currents[15] = 2e-6
+    gms[15] = 1.348e-6
+    gms[0] = 0.337e-6
+    table = model.trim_table(trim_figures(currents, gms), 9)
+    return (close(table[15][0], 2, 1e-9) and close(table[15][1], 2, 1e-9) and close(table[0][1], 0.5, 1e-9)
+            and close(table[0][0], 1, 1e-9))
+
+
+def case_trim_other_default():
+    currents = [1e-6 * (code + 1) for code in range(16)]
+    gms = [1e-6 * (code + 1) for code in range(16)]
+    table = model.trim_table(trim_figures(currents, gms), 3)
+    return close(table[3][1], 1, 1e-9) and close(table[7][0], 2, 1e-9) and close(table[1][1], 0.5, 1e-9)
+
+
+def case_trim_missing_code():
+    found = trim_figures([1e-6] * 16, [0.674e-6] * 16)
+    del found["above_4"]
+    return raises(model.trim_table, found, 9)
+
+
+def case_trim_swapped_difference():
+    found = trim_figures([1e-6] * 16, [0.674e-6] * 16)
+    found["below_12"], found["above_12"] = found["above_12"], found["below_12"]
+    return raises(model.trim_table, found, 9)
+
+
+def case_trim_without_current():
+    found = trim_figures([1e-6] * 16, [0.674e-6] * 16)
+    found["ib_0"] = 0.0
+    return raises(model.trim_table, found, 9)
+
+
+def case_trim_garbled_output():
+    text = "ib_0 = 6.04e-07\nbelow_0 = 1.2e-09\nabove_0 = 3.9e-O9\n"
+    return raises(model.figures, text)
+
+
+def case_trim_default():
+    text = "* the default trim\n.param trim=9\n"
+    return (model.default_trim(text) == 9 and raises(model.default_trim, ".param trim=16\n")
+            and raises(model.default_trim, ".param trim=9.5\n") and raises(model.default_trim, "* none\n")
+            and raises(model.default_trim, ".param trim=9\n.param trim=3\n"))
+
+
 CASES = {name[len("case_"):]: function for name, function in sorted(globals().items()) if name.startswith("case_")}
 
 
