@@ -2,42 +2,95 @@
 
 model/nb_biquad.sv integrates the state equations of the biquad's signal flow with real-valued currents. Node V0 carries the input, the outputs of Gm0, Gm2 and Gm3 that feed it, and its capacitance C0. Gm1 drives V1 and Gm2 drives V2, each through its series resistor into its MIM capacitor, so v1 = vc2 + R2·i1 with C2·dvc2/dt = i1, and likewise for V2. Each output copy of each transconductor is a path of its own, thirteen in all: a table of the current it delivers against the voltage that drives it, with the tail limit at its ends, behind a first-order lag tau·dI/dt = table(v) - I. The lag equals Gm·(1 - s·tau) to first order in omega·tau. The literal form would put a right-half-plane pole on the Gm0 loop at V0, so it is not used. C2 and C3 take the trapezoidal rule, and V0 and the lags the second-order backward difference, at 500 steps a period of f0.
 
+Its ports are those of nb_top without the supply, VCM and the code, which the parameter file fixes.
+
+| Port | Kind | Meaning |
+|---|---|---|
+| iin | real, A | input current into V0 |
+| pd | logic | power-down, high to turn every tail off |
+| trim0 to trim3 | logic | process trim, trim3 the most significant bit |
+| ilp, ihp, ibp, ibs, iap | real, A | output currents |
+
+With pd high every output carries zero current, at once and at every step, and no state moves. V0, the capacitor states of C2 and C3, V1, V2 and every lag keep the values they had when PD rose, whatever the input does, and when PD falls the model goes on from them. In the drawn circuit V1 and V2 float on their capacitors as well, while the input clamp ties V0 to VCM, within the few tens of millivolts that V0 swings about it. The wake, with the bias start and the slewing of the integrators, is left to the wake bench on the extracted core.
+
+TRIM sets R in nb_bias to 30 - TRIM segments, which scales every tail with IB and every pair's gm with the constant-gm law. The parameter file holds, for each trim code, the ratios of IB and of a pair device's gm to their values at the default code. A path of Gm2 or Gm3 then delivers ib·table(gm/ib·v), so its slope follows the gm ratio and its tail the IB ratio, and f0 follows the square root of the product of the two scaled Gm, that is the gm ratio itself. Gm0 and Gm1 scale alike, and only their ratio enters H0, f0 and Q, so their tables stay at the default code. The lags, C0 and the node values stay at the default code as well.
+
 model/nb_biquad_measure.sv measures the model. Its f0 mode applies a 1 nA current step about the model's own DC point and takes the band-pass response from the record, then finds f0 and Q from the -3 dB edges as the ac bench does. Its response mode prints the five responses from the small-signal solution of the same equations, and its thd mode runs a sine and takes the low-pass THD over harmonics 2 to 10 from the last period.
 
 ## Parameters
 
-benches/model.py is the command bench `model`. At its corner it runs three simulations and the model, and shares nothing between runs.
+benches/model.py is the command bench `model`. At its corner it runs four simulations and the model, and shares nothing between runs.
 
 | Step | Deck | What it gives |
 |---|---|---|
+| Trim | benches/model_trim.spice | nb_bias at each of the 16 trim codes in one deck, each after a supply ramp, with the tail reference diode of nb_core on IB and one nb_unit steered into its pair as the replica of a pair device at M1's density; IB is read at 95 us, and the pair's gm from the difference of its drain currents at -2 mV and +2 mV of input |
 | Blocks | benches/model_blocks.spice | the four transconductor schematics as connected in nb_core, with nb_bias and the tail diode, each driven at its moving input with every output held at VCM; a slow ramp gives each path's table from -0.4 V to 0.4 V in 2 mV steps, and AC gives each path's lag |
 | Nodes | benches/model_admittance.spice | the extracted core at its operating point with V0, V0SENSE, V1 and V2 held at VCM; AC on each in turn gives R2, C2, R3 and C3 as the series branch whose impedance equals 1/Y of V1 or V2, and C0 from V0 and V0SENSE joined |
 | Model | model/nb_biquad_measure.sv in Icarus | band-pass f0 and Q |
 | Core | benches/ac.sp on the extracted core | band-pass f0 and Q |
 
-The lag and the node values are taken at the f0 that the block transconductances and the node capacitances themselves give, never at the core's own f0. The node admittances hold the gate and wiring capacitance of V1 and V2 that a sum of MIM values misses, and the phase lead of the series resistors.
+The trim table and the block tables are taken at the default trim of benches/trim.spice (9), and the model runs at that code unless its measuring top is given +trim=CODE. The lag and the node values are taken at the f0 that the block transconductances and the node capacitances themselves give, never at the core's own f0. Nothing in the trim table comes from the filter's f0 either. The node admittances hold the gate and wiring capacitance of V1 and V2 that a sum of MIM values misses, and the phase lead of the series resistors.
 
-`signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` gave these parameters and figures.
+`signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/model/trim_corners`, on the drawn core with the input clamp and the trim chain in nb_bias, gave these parameters and figures.
 
 | Corner | Gm0, Gm1, Gm2 (uS) | tau Gm0, Gm1, Gm2 (ns) | C2, C3 (pF) | R2, R3 (kOhm) | C0 (pF) |
 |---|---|---|---|---|---|
-| tt | 13.22, 13.22, 13.22 | 11.9, 18.5, 33.7 | 21.15, 21.14 | 1.65, 1.65 | 0.402 |
-| slow_cold | 15.24, 15.25, 15.26 | 10.3, 15.6, 29.8 | 18.83, 18.82 | 1.36, 1.36 | 0.415 |
-| fast_hot | 11.70, 11.67, 11.66 | 14.7, 22.8, 39.5 | 18.78, 18.77 | 1.92, 1.92 | 0.393 |
+| tt | 13.20, 13.20, 13.20 | 12.0, 18.5, 33.8 | 21.15, 21.14 | 1.65, 1.65 | 0.411 |
+| slow_cold | 15.18, 15.20, 15.20 | 10.3, 15.7, 29.8 | 18.82, 18.81 | 1.36, 1.36 | 0.423 |
+| fast_hot | 11.70, 11.67, 11.66 | 14.7, 22.8, 39.5 | 18.78, 18.77 | 1.92, 1.92 | 0.402 |
+
+### Trim table
+
+The same run wrote this table into each corner's parameters.txt and printed it as trimN_ib_ratio and trimN_gm_ratio. At the default code 9, IB is 0.993 uA at tt, 1.083 uA at slow_cold and 0.880 uA at fast_hot, and the replica pair device's gm 0.674 uS, 0.779 uS and 0.602 uS.
+
+| TRIM | Segments | tt IB | tt gm | slow_cold IB | slow_cold gm | fast_hot IB | fast_hot gm |
+|---|---|---|---|---|---|---|---|
+| 0 | 30 | 0.6085 | 0.7423 | 0.5974 | 0.7345 | 0.6272 | 0.7488 |
+| 1 | 29 | 0.6364 | 0.7636 | 0.6259 | 0.7562 | 0.6543 | 0.7697 |
+| 2 | 28 | 0.6673 | 0.7863 | 0.6574 | 0.7795 | 0.6841 | 0.7921 |
+| 3 | 27 | 0.7008 | 0.8104 | 0.6916 | 0.8042 | 0.7164 | 0.8157 |
+| 4 | 26 | 0.7384 | 0.8367 | 0.7303 | 0.8313 | 0.7524 | 0.8413 |
+| 5 | 25 | 0.7793 | 0.8643 | 0.7723 | 0.8597 | 0.7915 | 0.8684 |
+| 6 | 24 | 0.8253 | 0.8943 | 0.8195 | 0.8906 | 0.8352 | 0.8976 |
+| 7 | 23 | 0.8762 | 0.9264 | 0.8719 | 0.9237 | 0.8835 | 0.9288 |
+| 8 | 22 | 0.9350 | 0.9622 | 0.9329 | 0.9608 | 0.9389 | 0.9634 |
+| 9 | 21 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| 10 | 20 | 1.0748 | 1.0417 | 1.0774 | 1.0433 | 1.0699 | 1.0402 |
+| 11 | 19 | 1.1599 | 1.0870 | 1.1656 | 1.0904 | 1.1492 | 1.0837 |
+| 12 | 18 | 1.2605 | 1.1379 | 1.2702 | 1.1435 | 1.2423 | 1.1323 |
+| 13 | 17 | 1.3763 | 1.1934 | 1.3903 | 1.2014 | 1.3492 | 1.1852 |
+| 14 | 16 | 1.5148 | 1.2560 | 1.5340 | 1.2667 | 1.4762 | 1.2446 |
+| 15 | 15 | 1.6793 | 1.3259 | 1.7042 | 1.3395 | 1.6268 | 1.3105 |
+
+Between codes 8 and 10 the table gives d ln gm/d ln R = -0.83 at tt, -0.86 at slow_cold and -0.80 at fast_hot, and d ln IB/d ln R = -1.46, -1.51 and -1.37, so gm/IB rises towards the low currents of the low codes, as in moderate inversion. The replica's pair drains sit at VCM, not at the diode voltage of the loads. A copy of the tt trim deck of that run with both drains 0.25 V lower (trim_drain.sp beside it) moved the default gm by 0.15% and no ratio by more than 0.1%.
 
 ## Agreement with the extracted core
 
+Both at the default trim, from the run above.
+
 | Corner | Model f0 (kHz) | Core f0 (kHz) | bp_f0_error_pct | Model Q | Core Q |
 |---|---|---|---|---|---|
-| tt | 100.62 | 100.92 | 0.29 | 1.011 | 1.024 |
-| slow_cold | 130.97 | 131.48 | 0.39 | 1.020 | 1.033 |
-| fast_hot | 100.10 | 100.61 | 0.51 | 1.019 | 1.036 |
+| tt | 100.47 | 100.78 | 0.30 | 1.012 | 1.024 |
+| slow_cold | 130.57 | 131.06 | 0.37 | 1.020 | 1.033 |
+| fast_hot | 100.09 | 100.60 | 0.51 | 1.020 | 1.037 |
 
-model_agreement allows 3%, and the budget for what the model leaves out is 1.5%. The model sits 0.3% to 0.5% low at every corner, and its Q 0.013 to 0.017 low. Both come mostly from the drawn wiring on the transconductors' inner nodes, DP, DN and the mirror gates (22 fF to 49 fF, doc/notes/core-layout.md), which slows the mirror poles of the drawn core but not of the block schematics. In the extracted core the phase of Gm1's path from V0 to V1 gives a lag of 28.7 ns at tt, against 18.5 ns in the block simulation.
+model_agreement allows 3%, and the budget for what the model leaves out is 1.5%. The model sits 0.3% to 0.5% low at every corner, and its Q 0.012 to 0.017 low. Both come mostly from the drawn wiring on the transconductors' inner nodes, DP, DN and the mirror gates (22 fF to 49 fF, doc/notes/core-layout.md), which slows the mirror poles of the drawn core but not of the block schematics. In the extracted core the phase of Gm1's path from V0 to V1 gives a lag of 28.7 ns at tt, against 18.5 ns in the block simulation.
+
+### At the ends of the trim
+
+At code 15 and tt, the model of that run (`vvp -n measure.vvp +params=parameters.txt +mode=f0 +trim=CODE` in build/model/trim_corners/spec/model/tt) is compared with `signoff sim signoff/biquad.toml ac --corner tt --at trim=0,15 -j 2 --out build/model/ac_trim` on the extracted core. No row judges this comparison.
+
+| TRIM | Model f0 (kHz) | Core f0 (kHz) | Difference (%) | Model Q | Core Q |
+|---|---|---|---|---|---|
+| 0 | 74.36 | 75.18 | -1.09 | 1.009 | 1.028 |
+| 9 | 100.47 | 100.78 | -0.30 | 1.012 | 1.024 |
+| 15 | 133.72 | 132.21 | +1.14 | 1.016 | 1.019 |
+
+The model's f0 moves further over the trim than the core's, by 0.8% at TRIM 0 and 1.4% at TRIM 15: 0.740 and 1.331 of its default f0, against 0.746 and 1.312. Edited copies of that parameter file, beside it in the same folder, separate two parts. With every lag at zero (lagless.txt) the model's f0 moves by 0.743 and 1.325, the replica's gm ratios, so the table's arithmetic is exact, and the core's f0 moves less than the replica's gm, by 0.5% at TRIM 0 and 1.0% at TRIM 15. That part lies in the core and was not traced further. With every lag divided by the gm ratio of code 0 or 15 (lag0_all.txt, lag15_all.txt), as mirrors whose poles follow the current would give, the model reads 74.59 kHz and 133.20 kHz, so the lags that stay at the default code add 0.3% to 0.4%. Both parts are inside model_agreement's 3% but take most of the 1.5% budget at the ends of the trim.
 
 ## Records
 
-`make model-records` runs the command bench model_records at tt, slow_cold and fast_hot. At each corner it characterises the blocks and the nodes again at every code and at -40 C, 0 C, 27 C, 55 C and 85 C, runs the model's f0 at each, and at the corner's own temperature also the five responses from 1 kHz to 10 MHz and the low-pass THD at f0/5 for nine input amplitudes at every code. It took 28 minutes on 3 cores. The tables below are printed by `python3 model/records_tables.py build/model_records/spec/model_records build/linearity/linearity.csv` from that run and from `make linearity`. A rerun of `make model-records` in a clone of commit 73cd1b5 took 31 minutes on 3 cores, and with the linearity data of `make linearity` in a clone of commit 279f3d8 the script printed every table row below again, unchanged.
+`make model-records` runs the command bench model_records at tt, slow_cold and fast_hot. At each corner it characterises the blocks and the nodes again at every code and at -40 C, 0 C, 27 C, 55 C and 85 C, runs the model's f0 at each, and at the corner's own temperature also the five responses from 1 kHz to 10 MHz and the low-pass THD at f0/5 for nine input amplitudes at every code. It took 28 minutes on 3 cores. The tables below are printed by `python3 model/records_tables.py build/model_records/spec/model_records build/linearity/linearity.csv` from that run and from `make linearity`. A rerun of `make model-records` in a clone of commit 73cd1b5 took 31 minutes on 3 cores, and with the linearity data of `make linearity` in a clone of commit 279f3d8 the script printed every table row below again, unchanged. Since the trim was added, the records bench also runs the trim deck once for each temperature and writes its table into every parameter file. It has not been rerun since, and every table below is at the default trim.
 
 The model's THD was first compared with the extracted core's at codes 0, 5, 10 and 15 (`make linearity`, doc/notes/linearity.md). At code 0 the two agree within 0.1 dB at every corner, and at code 15 the model reads 0.8 dB to 1.0 dB lower. The THD comes from the tail limit of Gm3's transfer, which the block tables hold, so the sweep against amplitude rests on it. Beyond Gm3's tail current the output is lost, and the THD there only says so. An input a few times the tail can leave the model's low-pass output at its limit for most of the period, so those entries (the -9 dBc to 0 dBc ones) carry no meaning beyond that.
 
@@ -221,4 +274,4 @@ Smallest step between codes: 5.32 % at -40 C, 5.15 % at 0 C, 5.17 % at 27 C, 5.3
 
 ## Tests
 
-`make model-test` compiles both tops and the testbench with `iverilog -g2012 -Wall`, fails on any compiler output, and runs model/tb_nb_biquad.sv with its known answers: f0 within 0.5% and Q within 1% for parameters of 100 kHz and Q = 1, a low-pass DC gain of 0 dB, an all-pass magnitude of 1 with 180 degrees at f0, half the f0 for twice the capacitance, Gm2 and Gm3 exchanged moving Q by 2 and not f0, a series R of tau/C cancelling a lag, and THD at and far below the tail limit. It then feeds the measuring top a missing file, tests/cases/model_garbled.params and tests/cases/model_short.params, five defective files that the testbench writes and four bad command lines, each of which must exit non-zero with its reason. tests/model_bench_tests.py checks the bench's own arithmetic (series branch, lag, node capacitance, centre estimate, the error in both orders) and its refusal of missing and garbled simulation output.
+`make model-test` compiles both tops and the testbench with `iverilog -g2012 -Wall`, fails on any compiler output, and runs model/tb_nb_biquad.sv with its known answers: f0 within 0.5% and Q within 1% for parameters of 100 kHz and Q = 1, a low-pass DC gain of 0 dB, an all-pass magnitude of 1 with 180 degrees at f0, half the f0 for twice the capacitance, Gm2 and Gm3 exchanged moving Q by 2 and not f0, a series R of tau/C cancelling a lag, and THD at and far below the tail limit. The testbench also holds PD high for 200 steps in the middle of a step response, where every output must read exactly zero from the moment PD rises and every state must stay exactly as it was, and after PD falls the outputs must repeat those of the same run without PD to 1e-9 of their largest value. It checks that a trim table doubling both Gm doubles f0, that gm ratios of 1.21 and 0.75 move f0 by the same ratio within 0.2% and leave Q within 0.5%, that a path of Gm3 reaches 0.6 times its tail for an IB ratio of 0.6, and that Gm1 does not move. It then feeds the measuring top a missing file, tests/cases/model_garbled.params and tests/cases/model_short.params, eleven defective files that the testbench writes (six of them with a trim table that is absent, short of a code, garbled, repeated, off 1 at the default code or with a code of 16) and five bad command lines, each of which must exit non-zero with its reason, and runs f0 at a tabled trim code of ratio 1.21. tests/model_bench_tests.py checks the bench's own arithmetic (series branch, lag, node capacitance, centre estimate, the error in both orders, the trim ratios for a known table, a factor of 2 and another default code) and its refusal of missing and garbled simulation output, of a trim run short of a figure, with its two drain currents swapped or without current, and of a garbled default trim.
