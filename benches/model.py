@@ -29,8 +29,9 @@ PATHS = [
 ]
 FORCED_NODES = ["v0", "sense", "v1", "v2"]
 TRIM_CODES = 16
+# the input step and the sample times of benches/model_trim.spice
 TRIM_STEP = 2e-3
-TRIM_TIMES = {"ib": 95e-6, "below": 145e-6, "above": 195e-6}
+TRIM_TIMES = {"ib": 95e-6, "below": 145e-6, "above": 195e-6, "ib_late": 195e-6}
 RECORD_TEMPERATURES = [-40, 0, 27, 55, 85]
 RECORD_AMPLITUDES = [0.05e-6, 0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -203,6 +204,9 @@ def trim_table(found, default):
         gms[code] = (found[f"above_{code}"] - found[f"below_{code}"]) / (2 * TRIM_STEP)
         if not (currents[code] > 0 and gms[code] > 0):
             raise BenchError(f"trim code {code} gives IB {currents[code]:g} A and gm {gms[code]:g} S, not both positive")
+        if abs(found[f"ib_late_{code}"] / currents[code] - 1) > 1e-3:
+            raise BenchError(f"IB at trim code {code} moves from {currents[code]:g} A to {found[f'ib_late_{code}']:g} A "
+                             "after its first sample, so the bias has not settled")
     return {code: (currents[code] / currents[default], gms[code] / gms[default]) for code in range(TRIM_CODES)}
 
 
@@ -284,10 +288,11 @@ def trim_runs(env, folder, temperature):
                  f"Vib{code} ib{code} vbn{code} 0\nVdp{code} dp{code} vcm 0\nVdn{code} dn{code} vcm 0\n")
         # each source carries minus its device's drain current
         control.append(f"let difference_{code} = i(Vdn{code}) - i(Vdp{code})")
-        control.append(f"meas tran ib_{code} find i(Vib{code}) at={TRIM_TIMES['ib']:g}")
+        for quantity in ["ib", "ib_late"]:
+            control.append(f"meas tran {quantity}_{code} find i(Vib{code}) at={TRIM_TIMES[quantity]:g}")
         for quantity in ["below", "above"]:
             control.append(f"meas tran {quantity}_{code} find difference_{code} at={TRIM_TIMES[quantity]:g}")
-        control.append(f"print ib_{code} below_{code} above_{code}")
+        control.append(f"print ib_{code} ib_late_{code} below_{code} above_{code}")
     text += "\n".join(control + [".endc", ".end"]) + "\n"
     found = figures(run_ngspice(folder, "trim", text, []))
     return trim_table(found, default_trim((ROOT / "benches/trim.spice").read_text()))

@@ -177,6 +177,7 @@ def trim_figures(currents, gms):
     found = {}
     for code in range(model.TRIM_CODES):
         found[f"ib_{code}"] = currents[code]
+        found[f"ib_late_{code}"] = currents[code] * (1 + 2e-4)
         found[f"below_{code}"] = -gms[code] * model.TRIM_STEP + 3e-9
         found[f"above_{code}"] = gms[code] * model.TRIM_STEP + 3e-9
     return found
@@ -224,6 +225,12 @@ def case_trim_swapped_difference():
 def case_trim_without_current():
     found = trim_figures([1e-6] * 16, [0.674e-6] * 16)
     found["ib_0"] = 0.0
+    return raises(model.trim_table, found, 9)
+
+
+def case_trim_unsettled():
+    found = trim_figures([1e-6] * 16, [0.674e-6] * 16)
+    found["ib_late_7"] = 1.01e-6
     return raises(model.trim_table, found, 9)
 
 

@@ -23,7 +23,7 @@ benches/model.py is the command bench `model`. At its corner it runs four simula
 
 | Step | Deck | What it gives |
 |---|---|---|
-| Trim | benches/model_trim.spice | nb_bias at each of the 16 trim codes in one deck, each after a supply ramp, with the tail reference diode of nb_core on IB and one nb_unit steered into its pair as the replica of a pair device at M1's density; IB is read at 95 us, and the pair's gm from the difference of its drain currents at -2 mV and +2 mV of input |
+| Trim | benches/model_trim.spice | nb_bias at each of the 16 trim codes in one deck, each after a supply ramp, with the tail reference diode of nb_core on IB and one nb_unit steered into its pair as the replica of a pair device at M1's density; IB is read at 95 us and must agree within 0.1% at 195 us, and the pair's gm comes from the difference of its drain currents at -2 mV and +2 mV of input |
 | Blocks | benches/model_blocks.spice | the four transconductor schematics as connected in nb_core, with nb_bias and the tail diode, each driven at its moving input with every output held at VCM; a slow ramp gives each path's table from -0.4 V to 0.4 V in 2 mV steps, and AC gives each path's lag |
 | Nodes | benches/model_admittance.spice | the extracted core at its operating point with V0, V0SENSE, V1 and V2 held at VCM; AC on each in turn gives R2, C2, R3 and C3 as the series branch whose impedance equals 1/Y of V1 or V2, and C0 from V0 and V0SENSE joined |
 | Model | model/nb_biquad_measure.sv in Icarus | band-pass f0 and Q |
@@ -31,7 +31,7 @@ benches/model.py is the command bench `model`. At its corner it runs four simula
 
 The trim table and the block tables are taken at the default trim of benches/trim.spice (9), and the model runs at that code unless its measuring top is given +trim=CODE. The lag and the node values are taken at the f0 that the block transconductances and the node capacitances themselves give, never at the core's own f0. Nothing in the trim table comes from the filter's f0 either. The node admittances hold the gate and wiring capacitance of V1 and V2 that a sum of MIM values misses, and the phase lead of the series resistors.
 
-`signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/model/trim_corners`, on the drawn core with the input clamp and the trim chain in nb_bias, gave these parameters and figures.
+`signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/model/trim_corners_settled`, on the drawn core with the input clamp and the trim chain in nb_bias, gave these parameters and figures. An earlier run of the same command without the settling check on IB (--out build/model/trim_corners) printed every figure and wrote every trim table the same.
 
 | Corner | Gm0, Gm1, Gm2 (uS) | tau Gm0, Gm1, Gm2 (ns) | C2, C3 (pF) | R2, R3 (kOhm) | C0 (pF) |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The same run wrote this table into each corner's parameters.txt and printed it a
 | 14 | 16 | 1.5148 | 1.2560 | 1.5340 | 1.2667 | 1.4762 | 1.2446 |
 | 15 | 15 | 1.6793 | 1.3259 | 1.7042 | 1.3395 | 1.6268 | 1.3105 |
 
-Between codes 8 and 10 the table gives d ln gm/d ln R = -0.83 at tt, -0.86 at slow_cold and -0.80 at fast_hot, and d ln IB/d ln R = -1.46, -1.51 and -1.37, so gm/IB rises towards the low currents of the low codes, as in moderate inversion. The replica's pair drains sit at VCM, not at the diode voltage of the loads. A copy of the tt trim deck of that run with both drains 0.25 V lower (trim_drain.sp beside it) moved the default gm by 0.15% and no ratio by more than 0.1%.
+Between codes 8 and 10 the table gives d ln gm/d ln R = -0.83 at tt, -0.86 at slow_cold and -0.80 at fast_hot, and d ln IB/d ln R = -1.46, -1.51 and -1.37, so gm/IB rises towards the low currents of the low codes, as in moderate inversion. The replica's pair drains sit at VCM, not at the diode voltage of the loads. A copy of the tt trim deck of the earlier run with both drains 0.25 V lower (trim_drain.sp in build/model/trim_corners/spec/model/tt) moved the default gm by 0.15% and no ratio by more than 0.1%.
 
 ## Agreement with the extracted core
 
@@ -78,7 +78,7 @@ model_agreement allows 3%, and the budget for what the model leaves out is 1.5%.
 
 ### At the ends of the trim
 
-At code 15 and tt, the model of that run (`vvp -n measure.vvp +params=parameters.txt +mode=f0 +trim=CODE` in build/model/trim_corners/spec/model/tt) is compared with `signoff sim signoff/biquad.toml ac --corner tt --at trim=0,15 -j 2 --out build/model/ac_trim` on the extracted core. No row judges this comparison.
+At code 15 and tt, the model of the earlier run (`vvp -n measure.vvp +params=parameters.txt +mode=f0 +trim=CODE` in build/model/trim_corners/spec/model/tt) is compared with `signoff sim signoff/biquad.toml ac --corner tt --at trim=0,15 -j 2 --out build/model/ac_trim` on the extracted core. No row judges this comparison.
 
 | TRIM | Model f0 (kHz) | Core f0 (kHz) | Difference (%) | Model Q | Core Q |
 |---|---|---|---|---|---|
