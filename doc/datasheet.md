@@ -145,6 +145,8 @@ model/nb_biquad.sv is a real-number SystemVerilog model of all five outputs. It 
 
 The model bench printed every figure of this table in `signoff run signoff/biquad.toml` in the CI run of commit 4992ba0, and `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` runs it alone. The model's records over code, temperature and amplitude are in doc/notes/model.md, from `make model-records` in a clone of commit 73cd1b5. On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
 
+The model has the pins PD and TRIM0 to TRIM3 of nb_top. With PD high every output carries zero current and every state holds, and the model goes on from those states when PD falls. TRIM scales Gm2 and Gm3 by the ratios of IB and of a pair device's gm that a simulation of nb_bias gives at the corner against the default trim. At code 15 and tt the model reads 74.4 kHz at TRIM 0 and 133.7 kHz at TRIM 15, against 75.2 kHz and 132.2 kHz for the extracted core, so it is 1.1% off at either end of the trim (runs named in doc/notes/model.md).
+
 ## Area
 
 `signoff run signoff/core.toml` reports nb_core.area_um2 = 97,918 um² for the drawn core: the four transconductors, both capacitors with their series resistors and the tail reference diode. The bias (nb_bias) and the code decode (nb_decode) are not drawn and are not in that figure.
