@@ -90,7 +90,7 @@ The model's f0 moves further over the trim than the core's, by 0.8% at TRIM 0 an
 
 ## Records
 
-`make model-records` runs the command bench model_records at tt, slow_cold and fast_hot. At each corner it characterises the blocks and the nodes again at every code and at -40 C, 0 C, 27 C, 55 C and 85 C, runs the model's f0 at each, and at the corner's own temperature also the five responses from 1 kHz to 10 MHz and the low-pass THD at f0/5 for nine input amplitudes at every code. It took 28 minutes on 3 cores. The tables below are printed by `python3 model/records_tables.py build/model_records/spec/model_records build/linearity/linearity.csv` from that run and from `make linearity`. A rerun of `make model-records` in a clone of commit 73cd1b5 took 31 minutes on 3 cores, and with the linearity data of `make linearity` in a clone of commit 279f3d8 the script printed every table row below again, unchanged. Since the trim was added, the records bench also runs the trim deck once for each temperature and writes its table into every parameter file. It has not been rerun since, and every table below is at the default trim.
+`make model-records` runs the command bench model_records at tt, slow_cold and fast_hot. At each corner it characterises the blocks and the nodes again at every code and at -40 C, 0 C, 27 C, 55 C and 85 C, runs the model's f0 at each, and at the corner's own temperature also the five responses from 1 kHz to 10 MHz and the low-pass THD at f0/5 for nine input amplitudes at every code. It took 28 minutes on 3 cores. The tables below are printed by `python3 model/records_tables.py build/model_records/spec/model_records build/linearity/linearity.csv` from that run and from `make linearity`. A rerun of `make model-records` in a clone of commit 73cd1b5 took 31 minutes on 3 cores, and with the linearity data of `make linearity` in a clone of commit 279f3d8 the script printed every table row below again, unchanged. Since the trim was added, the records bench also runs the trim deck once for each temperature and writes its table into every parameter file. `signoff sim signoff/biquad.toml model_records --corner tt --out build/model/records_tt` ran it at tt alone in 40 minutes on one core and printed records_f0_drift_code15_pct = 4.604 and records_f0_drift_code0_pct = 5.568, against 4.67% and 5.63% in the tables below. The tables were not printed again from that run, and every one is at the default trim.
 
 The model's THD was first compared with the extracted core's at codes 0, 5, 10 and 15 (`make linearity`, doc/notes/linearity.md). At code 0 the two agree within 0.1 dB at every corner, and at code 15 the model reads 0.8 dB to 1.0 dB lower. The THD comes from the tail limit of Gm3's transfer, which the block tables hold, so the sweep against amplitude rests on it. Beyond Gm3's tail current the output is lost, and the THD there only says so. An input a few times the tail can leave the model's low-pass output at its limit for most of the period, so those entries (the -9 dBc to 0 dBc ones) carry no meaning beyond that.
 
