@@ -128,3 +128,23 @@ With 200 samples, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0
 ## Rows after the second repair
 
 `signoff run signoff/biquad.toml` on the schematic met every row. bp_q lies from 1.020 to 1.028, function_typical is 0.38 dB, function_corners 0.37 dB at worst, lp_thd -60.6 dBc at worst, gm0_loop_margin 57.6 degrees at worst, bias_startup 11.4 us at worst, power 77.8 uW and lp_dc_gain from -0.28 dB to +0.17 dB. Power did not change, since the resistors carry the mirror currents that already flowed.
+
+## At the trimmed codes
+
+A part is trimmed once so that f0 at code 15 lies nearest 100 kHz, and a trim that lowers f0 lowers every current with it. The code-0 budget (Gm3's range at least 4 sigma of the DC current at V0, no sample of 200 outside -1 dB to 1 dB) is therefore judged at the code that each corner's part takes as well as at the default TRIM 9.
+
+### Trimmed codes
+
+`signoff sim signoff/biquad.toml ac --corner tt,slow_cold,fast_hot --at trim=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j 2 --out build/code0/ac_trim_sweep` gives the band-pass f0 at code 15 (bp_f0_khz) at every trim code, nominal, on the extracted core with nb_bias and nb_decode as schematics.
+
+| TRIM | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) |
+|---|---|---|---|
+| 0 | 75.18 | 96.96 | 74.59 |
+| 1 | 77.30 | 99.77 | 76.74 |
+| 2 | 79.58 | 102.79 | 79.04 |
+| 8 | 97.04 | 126.08 | 96.79 |
+| 9 | 100.78 | 131.06 | 100.60 |
+| 10 | 104.87 | 136.53 | 104.79 |
+| 15 | 132.21 | 172.13 | 133.00 |
+
+The trimmed code is 9 at tt (+0.78%) and at fast_hot (+0.60%), the default, and 1 at slow_cold (-0.23%). Only slow_cold's part moves, by eight codes, so its R is 29/21 = 1.38 times the default's and every current falls with it. The Makefile holds these codes as TRIMMED.
