@@ -37,14 +37,31 @@ test: model-test linearity-test datasheet-test
 noise:
 	@for corner in tt slow_cold fast_hot; do signoff sim signoff/biquad.toml noise --corner $$corner --out build/noise/$$corner || exit 1; done
 
-# Gm3's code-0 range against the sigma of the DC current it must cancel at V0, recorded in doc/notes/offset-code0.md.
-offset:
-	signoff sim signoff/biquad.toml offset --corner tt,slow_cold,fast_hot --samples 200 --out build/offset
-	signoff sim signoff/biquad.toml offset_range --corner tt,slow_cold,fast_hot --out build/offset_range
+# each corner's trimmed code, the TRIM code whose f0 at code 15 is nearest 100 kHz (doc/notes/offset-code0.md)
+TRIMMED := tt=9 slow_cold=1 fast_hot=9
+DEFAULT_TRIM := 9
+JOBS :=
 
-# the 200 samples of lp_dc_gain_200 at the corners that signoff draws no mismatch at
+# Gm3's code-0 range against the sigma of the DC current it must cancel at V0, recorded in doc/notes/offset-code0.md,
+# at the default trim and at each corner's trimmed code.
+offset:
+	signoff sim signoff/biquad.toml offset --corner tt,slow_cold,fast_hot --samples 200 $(JOBS) --out build/offset
+	signoff sim signoff/biquad.toml offset_range --corner tt,slow_cold,fast_hot $(JOBS) --out build/offset_range
+	for pair in $(TRIMMED); do \
+	  corner=$${pair%=*}; trim=$${pair#*=}; \
+	  signoff sim signoff/biquad.toml offset --corner $$corner --samples 200 --at trim=$$trim $(JOBS) --out build/offset_trimmed/$$corner || exit 1; \
+	  signoff sim signoff/biquad.toml offset_range --corner $$corner --at trim=$$trim $(JOBS) --out build/offset_range_trimmed/$$corner || exit 1; \
+	done
+
+# The 200 samples of lp_dc_gain_200 at the corners that signoff draws no mismatch at, and at each corner's trimmed code.
+# A trimmed code that is the default is the run above, or lp_dc_gain_200 itself at tt.
 dcgain-corners:
-	signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 200 --out build/dcgain_corners
+	signoff sim signoff/biquad.toml dcgain --corner slow_cold,fast_hot --samples 200 $(JOBS) --out build/dcgain_corners
+	for pair in $(TRIMMED); do \
+	  corner=$${pair%=*}; trim=$${pair#*=}; \
+	  test $$trim = $(DEFAULT_TRIM) && continue; \
+	  signoff sim signoff/biquad.toml dcgain --corner $$corner --samples 200 --at trim=$$trim $(JOBS) --out build/dcgain_trimmed/$$corner || exit 1; \
+	done
 
 # The crossings run once outside CI, on a copy of the limits with the corners of tests/cases/crossing_corners.toml added.
 CROSSINGS := ss_cold_high,ff_hot_low_supply,ff_cold,ss_passives_high,ff_passives_low
