@@ -148,3 +148,32 @@ A part is trimmed once so that f0 at code 15 lies nearest 100 kHz, and a trim th
 | 15 | 132.21 | 172.13 | 133.00 |
 
 The trimmed code is 9 at tt (+0.78%) and at fast_hot (+0.60%), the default, and 1 at slow_cold (-0.23%). Only slow_cold's part moves, by eight codes, so its R is 29/21 = 1.38 times the default's and every current falls with it. The Makefile holds these codes as TRIMMED.
+
+### Range and sigma
+
+`make offset JOBS="-j 2"` ran benches/offset.sp with 200 mismatch samples and benches/offset_range.sp at nominal process, first at the default trim (runs build/offset and build/offset_range) and then at each corner's trimmed code (build/offset_trimmed/CORNER and build/offset_range_trimmed/CORNER, one `signoff sim ... --corner CORNER --at trim=N` call for each corner). The sigma comes from the OTA schematics with nb_bias's schematic, the range from the extracted core. At tt and fast_hot the trimmed code is the default, and the trimmed runs gave the same figures to the last digit.
+
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma | Degeneration drop (V) |
+|---|---|---|---|---|---|---|
+| tt | 9, default and trimmed | 625 | 600 | 103 | 5.8 | 0.173 to 0.189 |
+| slow_cold | 9, default | 650 | 675 | 124 | 5.2 | 0.146 to 0.164 |
+| slow_cold | 1, trimmed | 450 | 425 | 103 | 4.1 | 0.091 to 0.104 |
+| fast_hot | 9, default and trimmed | 525 | 475 | 88.6 | 5.4 | 0.190 to 0.206 |
+
+The range over sigma takes the smaller direction. The range search steps 25 nA, so the slow_cold part at TRIM 1 loses 0.5 dB between 425 nA and 450 nA sinking, and its margin lies between 4.1 and 4.4 sigma. It meets the budget of 4 sigma, a little above the hand estimate of the Process trim section (3.6 to 3.9 sigma) and well below the 5.2 sigma of the default. Trimming from 9 to 1 cuts the range by 0.65 and the sigma only by 0.83, because the degeneration drop of the OTA mirrors falls with the current (from about 0.155 V to 0.097 V at slow_cold) while their threshold mismatch stays.
+
+The sigma at the default trim is 6% to 8% below the figures of the second repair (110, 134 and 93.6 nA), which were taken before the bias gained its trim chain and the lines of the power-down. The cause of that difference was not isolated.
+
+### Low-pass gain in 200 samples
+
+lp_dc_gain_db from the dcgain bench at code 0, 200 mismatch samples each, on the extracted core with nb_bias and nb_decode as schematics. `make dcgain-corners JOBS="-j 2"` ran the default at slow_cold and fast_hot (build/dcgain_corners) and slow_cold at its trimmed code (build/dcgain_trimmed/slow_cold). The target skips a trimmed code that is the default, which the run before it already covers. `signoff sim signoff/biquad.toml dcgain --corner tt --samples 200 --at trim=0,9 -j 2 --out build/code0/dcgain_tt_trim0` gave tt at the default, which is also its trimmed code, and at TRIM 0, the lowest current the trim can set (row lp_dc_gain_trim0).
+
+| Corner | TRIM | Lowest (dB) | Highest (dB) | sigma (dB) | Samples outside -1 dB to 1 dB |
+|---|---|---|---|---|---|
+| tt | 9, default and trimmed | -0.280 | +0.126 | 0.069 | none |
+| tt | 0 | -0.364 | +0.176 | 0.089 | none |
+| slow_cold | 9, default | -0.316 | +0.135 | 0.076 | none |
+| slow_cold | 1, trimmed | -0.400 | +0.192 | 0.096 | none |
+| fast_hot | 9, default and trimmed | -0.289 | +0.129 | 0.070 | none |
+
+The same sample (59) is the lowest in every run. The spread grows by about a quarter at the trimmed slow_cold part and at TRIM 0 at tt, as the smaller range leaves Gm3 further from its linear centre, but every sample stays well inside the limit. These extremes are a little narrower than those of the second repair, which came before the bias gained its trim chain.
