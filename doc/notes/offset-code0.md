@@ -162,6 +162,13 @@ The trimmed code is 9 at tt (+0.78%) and at fast_hot (+0.60%), the default, and 
 
 The range over sigma takes the smaller direction. The range search steps 25 nA, so the slow_cold part at TRIM 1 loses 0.5 dB between 425 nA and 450 nA sinking, and its margin lies between 4.1 and 4.4 sigma. It meets the budget of 4 sigma, a little above the hand estimate of the Process trim section (3.6 to 3.9 sigma) and well below the 5.2 sigma of the default. Trimming from 9 to 1 cuts the range by 0.65 and the sigma only by 0.83, because the degeneration drop of the OTA mirrors falls with the current (from about 0.155 V to 0.097 V at slow_cold) while their threshold mismatch stays.
 
+For the datasheet, `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --at trim=0,15 -j 2 --out build/code0/offset_tt_trims` and `signoff sim signoff/biquad.toml offset_range --corner tt --at trim=0,15 -j 2 --out build/code0/offset_range_tt_trims` give both ends of the trim at tt. No corner's part takes them there.
+
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
+|---|---|---|---|---|---|
+| tt | 0 | 375 | 375 | 84.4 | 4.4 |
+| tt | 15 | 925 | 925 | 125 | 7.4 |
+
 The sigma at the default trim is 6% to 8% below the figures of the second repair (110, 134 and 93.6 nA), which were taken before the bias gained its trim chain and the lines of the power-down. The cause of that difference was not isolated.
 
 ### Low-pass gain in 200 samples
@@ -176,4 +183,34 @@ lp_dc_gain_db from the dcgain bench at code 0, 200 mismatch samples each, on the
 | slow_cold | 1, trimmed | -0.400 | +0.192 | 0.096 | none |
 | fast_hot | 9, default and trimmed | -0.289 | +0.129 | 0.070 | none |
 
-The same sample (59) is the lowest in every run. The spread grows by about a quarter at the trimmed slow_cold part and at TRIM 0 at tt, as the smaller range leaves Gm3 further from its linear centre, but every sample stays well inside the limit. These extremes are a little narrower than those of the second repair, which came before the bias gained its trim chain.
+The same sample (59) is the lowest in every run. The spread grows by about a quarter at the trimmed slow_cold part and at TRIM 0 at tt, where the offset current takes a larger share of Gm3's smaller range, but every sample stays well inside the limit. At the default the extremes differ by up to 0.06 dB from those of the second repair, which came before the bias gained its trim chain.
+
+### Usable input at code 0
+
+The usable input at code c is 5 + c unit tails less 3 sigma of the DC current at V0 (doc/notes/linearity.md). Gm3's tail at code 0 comes from `signoff sim build/code0/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0 --at steps=0 --at trim=0,1,9,15 -j 2 --out build/code0/linearity/tails`, where build/code0/linearity/biquad.toml is signoff/biquad.toml with the linearity bench added, as `make linearity` writes it. The sigma is the one of the tables above.
+
+| Corner | TRIM | Gm3's tail (nA) | 3 sigma (nA) | Usable input (nA) |
+|---|---|---|---|---|
+| tt | 0 | 377.5 | 253.2 | 124.3 |
+| tt | 9 | 620.5 | 309 | 311.5 |
+| tt | 15 | 1041.9 | 375 | 666.9 |
+| slow_cold | 1, trimmed | 423.5 | 309 | 114.5 |
+| slow_cold | 9 | 676.6 | 372 | 304.6 |
+| fast_hot | 9 | 550.3 | 265.8 | 284.5 |
+
+The trimmed slow_cold part keeps 114.5 nA, against the hand estimate of 75 nA to 110 nA. Gm3's tail at code 0 at TRIM 0, 1, 9 and 15 from the same run is 404.2, 423.5, 676.6 and 1153.1 nA at slow_cold and 345.1, 360.0, 550.3 and 895.2 nA at fast_hot, but the sigma was not run at those points.
+
+The usable input was checked as in doc/notes/linearity.md, with 3 sigma forced into V0 in each direction and a tone of the usable input, by `signoff sim build/code0/linearity/biquad.toml linearity --corner CORNER --at code=0 --at steps=0 --at trim=N --at amplitude=USABLE --at forced=3SIGMA,-3SIGMA -j 2 --out build/code0/linearity/forced_CORNER_trimN`.
+
+| Corner | TRIM | Forced (nA) | Tone (nA) | THD (dBc) | Gain error at the tone (dB) | DC low-pass output (nA) |
+|---|---|---|---|---|---|---|
+| slow_cold | 1 | 309 | 114 | -20.25 | -0.23 | -304.4 |
+| slow_cold | 1 | -309 | 114 | -17.41 | -0.36 | 309.8 |
+| tt | 0 | 253.2 | 124 | -20.06 | -0.19 | -248.3 |
+| tt | 0 | -253.2 | 124 | -17.02 | -0.32 | 255.3 |
+
+The low-pass output held in all four runs, and its DC output followed the forced current within 5 nA.
+
+### Fixes
+
+Every corner's trimmed part meets the code-0 budget: 4.1 sigma or more of range and no sample of 200 outside -1 dB to 1 dB, and lp_dc_gain_trim0 holds at TRIM 0 at tt. Neither fix that the Process trim section names (longer mirror degeneration, or the trim moved to switched MIM units of C2 and C3) was therefore tried, and no cell changed. The slow_cold part at TRIM 1 is the one with least room (range between 4.1 and 4.4 sigma, lowest sample -0.40 dB). A part of another process corner that trims to TRIM 0 at a low temperature would have less; at tt TRIM 0 still gives 4.4 sigma, but the range and sigma were not run at TRIM 0 at slow_cold or fast_hot.
