@@ -133,7 +133,7 @@ Gm3 must also cancel the DC current left at V0 by the output mirrors' offsets, w
 
 With 3 sigma of DC current forced into V0 in either direction and a tone of the usable input at code 0, the low-pass output held at every corner, with THD from -14 dBc to -21 dBc. At code 0 the 0.3 uA tone lies at the usable input, so a system that needs -40 dBc at code 0 must keep its input under about 240 nA, and under the usable input for parts far from the mean.
 
-A trim that lowers f0 lowers every current, and with it Gm3's tail and, more slowly, the sigma of the DC current at V0. The usable input at code 0 therefore depends on the trim code that the part takes. Gm3's tail comes from `signoff sim build/code0/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0 --at steps=0 --at trim=0,1,9,15 -j 2 --out build/code0/linearity/tails` (signoff/biquad.toml with the linearity bench added, as `make linearity` writes it, here in build/code0/linearity, on the extracted core), and the sigma from 200 samples of the offset bench at the same corner and trim (`make offset`, and `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --at trim=0,15 -j 2 --out build/code0/offset_tt_trims` for both ends at tt). The trimmed code, the one whose f0 at code 15 lies nearest 100 kHz, is 9 at tt and fast_hot and 1 at slow_cold (doc/notes/offset-code0.md).
+A trim that lowers f0 lowers every current, and with it Gm3's tail and, more slowly, the sigma of the DC current at V0. The usable input at code 0 therefore depends on the trim code that the part takes. Gm3's tail comes from `signoff sim build/code0/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0 --at steps=0 --at trim=0,1,9,15 -j 2 --out build/code0/linearity/tails` (signoff/biquad.toml with the linearity bench added, as `make linearity` writes it, here in build/code0/linearity, on the extracted core), and the sigma from 200 samples of the offset bench on the OTA schematics at the same corner and trim (`make offset`, and `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --at trim=0,15 -j 2 --out build/code0/offset_tt_trims` for both ends at tt). The trimmed code, the one whose f0 at code 15 lies nearest 100 kHz, is 9 at tt and fast_hot and 1 at slow_cold (doc/notes/offset-code0.md).
 
 | TRIM | Corner | Part | Gm3's tail at code 0 (nA) | sigma (nA) | Usable input at code 0 (nA) |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ A trim that lowers f0 lowers every current, and with it Gm3's tail and, more slo
 | 9 | fast_hot | default, trimmed | 550.3 | 88.6 | 284 |
 | 15 | tt | highest current of the trim | 1041.9 | 125 | 667 |
 
-These sigmas, taken after the bias gained its trim chain, lie 6% to 8% below those of the table above. With 3 sigma of DC current forced into V0 in either direction and a tone of the usable input at code 0, the low-pass output held at TRIM 1 at slow_cold and at TRIM 0 at tt, with its gain at the tone within 0.36 dB of the ideal biquad and its DC output within 5 nA of the forced current (`signoff sim build/code0/linearity/biquad.toml linearity --corner CORNER --at code=0 --at steps=0 --at trim=N --at amplitude=USABLE --at forced=3SIGMA,-3SIGMA -j 2`, runs build/code0/linearity/forced_slow_cold_trim1 and build/code0/linearity/forced_tt_trim0). A part trimmed to a low code, as the slow_cold part is, keeps little more than a third of the usable input at code 0 of an untrimmed part, so a system that needs more at code 0 uses a higher code.
+These sigmas, taken after the bias gained its trim chain, lie 6% to 8% below the 110, 134 and 93.6 nA given above. With 3 sigma of DC current forced into V0 in either direction and a tone of the usable input at code 0, the low-pass output held at TRIM 1 at slow_cold and at TRIM 0 at tt, with its gain at the tone within 0.36 dB of the ideal biquad and its DC output within 5 nA of the forced current (`signoff sim build/code0/linearity/biquad.toml linearity --corner CORNER --at code=0 --at steps=0 --at trim=N --at amplitude=USABLE --at forced=3SIGMA,-3SIGMA -j 2`, runs build/code0/linearity/forced_slow_cold_trim1 and build/code0/linearity/forced_tt_trim0). A part trimmed to a low code, as the slow_cold part is, keeps little more than a third of the usable input at code 0 of an untrimmed part, so a system that needs more at code 0 uses a higher code.
 
 ## Real-number model
 

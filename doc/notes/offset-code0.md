@@ -213,4 +213,12 @@ The low-pass output held in all four runs, and its DC output followed the forced
 
 ### Fixes
 
-Every corner's trimmed part meets the code-0 budget: 4.1 sigma or more of range and no sample of 200 outside -1 dB to 1 dB, and lp_dc_gain_trim0 holds at TRIM 0 at tt. Neither fix that the Process trim section names (longer mirror degeneration, or the trim moved to switched MIM units of C2 and C3) was therefore tried, and no cell changed. The slow_cold part at TRIM 1 is the one with least room (range between 4.1 and 4.4 sigma, lowest sample -0.40 dB). A part of another process corner that trims to TRIM 0 at a low temperature would have less; at tt TRIM 0 still gives 4.4 sigma, but the range and sigma were not run at TRIM 0 at slow_cold or fast_hot.
+Every corner's trimmed part meets the code-0 budget: 4.1 sigma or more of range and no sample of 200 outside -1 dB to 1 dB, and lp_dc_gain_trim0 holds at TRIM 0 at tt. Neither fix that the Process trim section names (longer mirror degeneration, or the trim moved to switched MIM units of C2 and C3) was therefore tried, and no cell changed. The slow_cold part at TRIM 1 is the one with least room (range between 4.1 and 4.4 sigma, lowest sample -0.40 dB). No corner's part takes TRIM 0, but a part between the corners might. `signoff sim signoff/biquad.toml offset --corner slow_cold,fast_hot --samples 200 --at trim=0 -j 2 --out build/code0/offset_trim0` and `signoff sim signoff/biquad.toml offset_range --corner slow_cold,fast_hot --at trim=0 -j 2 --out build/code0/offset_range_trim0` give the range there.
+
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
+|---|---|---|---|---|---|
+| tt | 0 | 375 | 375 | 84.4 | 4.4 |
+| slow_cold | 0 | 425 | 425 | 101 | 4.2 |
+| fast_hot | 0 | 325 | 300 | 73.3 | 4.1 |
+
+Even the lowest current of the trim keeps 4 sigma at every corner, with fast_hot at TRIM 0 the least (4.1 to 4.4 sigma within the 25 nA step). The 200-sample dcgain run was made at TRIM 0 only at tt.
