@@ -128,3 +128,97 @@ With 200 samples, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0
 ## Rows after the second repair
 
 `signoff run signoff/biquad.toml` on the schematic met every row. bp_q lies from 1.020 to 1.028, function_typical is 0.38 dB, function_corners 0.37 dB at worst, lp_thd -60.6 dBc at worst, gm0_loop_margin 57.6 degrees at worst, bias_startup 11.4 us at worst, power 77.8 uW and lp_dc_gain from -0.28 dB to +0.17 dB. Power did not change, since the resistors carry the mirror currents that already flowed.
+
+## At the trimmed codes
+
+A part is trimmed once so that f0 at code 15 lies nearest 100 kHz, and a trim that lowers f0 lowers every current with it. The code-0 budget (Gm3's range at least 4 sigma of the DC current at V0, no sample of 200 outside -1 dB to 1 dB) is therefore judged at the code that each corner's part takes as well as at the default TRIM 9.
+
+### Trimmed codes
+
+`signoff sim signoff/biquad.toml ac --corner tt,slow_cold,fast_hot --at trim=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j 2 --out build/code0/ac_trim_sweep` gives the band-pass f0 at code 15 (bp_f0_khz) at every trim code, nominal, on the extracted core with nb_bias and nb_decode as schematics.
+
+| TRIM | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) |
+|---|---|---|---|
+| 0 | 75.18 | 96.96 | 74.59 |
+| 1 | 77.30 | 99.77 | 76.74 |
+| 2 | 79.58 | 102.79 | 79.04 |
+| 8 | 97.04 | 126.08 | 96.79 |
+| 9 | 100.78 | 131.06 | 100.60 |
+| 10 | 104.87 | 136.53 | 104.79 |
+| 15 | 132.21 | 172.13 | 133.00 |
+
+The trimmed code is 9 at tt (+0.78%) and at fast_hot (+0.60%), the default, and 1 at slow_cold (-0.23%). Only slow_cold's part moves, by eight codes, so its R is 29/21 = 1.38 times the default's and every current falls with it. The Makefile holds these codes as TRIMMED.
+
+### Range and sigma
+
+`make offset JOBS="-j 2"` ran benches/offset.sp with 200 mismatch samples and benches/offset_range.sp at nominal process, first at the default trim (runs build/offset and build/offset_range) and then at each corner's trimmed code (build/offset_trimmed/CORNER and build/offset_range_trimmed/CORNER, one `signoff sim ... --corner CORNER --at trim=N` call for each corner). The sigma comes from the OTA schematics with nb_bias's schematic, the range from the extracted core. At tt and fast_hot the trimmed code is the default, and the trimmed runs gave the same figures to the last digit.
+
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma | Degeneration drop (V) |
+|---|---|---|---|---|---|---|
+| tt | 9, default and trimmed | 625 | 600 | 103 | 5.8 | 0.173 to 0.189 |
+| slow_cold | 9, default | 650 | 675 | 124 | 5.2 | 0.146 to 0.164 |
+| slow_cold | 1, trimmed | 450 | 425 | 103 | 4.1 | 0.091 to 0.104 |
+| fast_hot | 9, default and trimmed | 525 | 475 | 88.6 | 5.4 | 0.190 to 0.206 |
+
+The range over sigma takes the smaller direction. The range search steps 25 nA, so the slow_cold part at TRIM 1 loses 0.5 dB between 425 nA and 450 nA sinking, and its margin lies between 4.1 and 4.4 sigma. It meets the budget of 4 sigma, a little above the hand estimate of the Process trim section (3.6 to 3.9 sigma) and well below the 5.2 sigma of the default. Trimming from 9 to 1 cuts the range by 0.65 and the sigma only by 0.83, because the degeneration drop of the OTA mirrors falls with the current (from about 0.155 V to 0.097 V at slow_cold) while their threshold mismatch stays.
+
+For the datasheet, `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --at trim=0,15 -j 2 --out build/code0/offset_tt_trims` and `signoff sim signoff/biquad.toml offset_range --corner tt --at trim=0,15 -j 2 --out build/code0/offset_range_tt_trims` give both ends of the trim at tt. No corner's part takes them there.
+
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
+|---|---|---|---|---|---|
+| tt | 0 | 375 | 375 | 84.4 | 4.4 |
+| tt | 15 | 925 | 925 | 125 | 7.4 |
+
+The sigma at the default trim is 6% to 8% below the figures of the second repair (110, 134 and 93.6 nA), which were taken before the bias gained its trim chain and the lines of the power-down. The cause of that difference was not isolated.
+
+### Low-pass gain in 200 samples
+
+lp_dc_gain_db from the dcgain bench at code 0, 200 mismatch samples each, on the extracted core with nb_bias and nb_decode as schematics. `make dcgain-corners JOBS="-j 2"` ran the default at slow_cold and fast_hot (build/dcgain_corners) and slow_cold at its trimmed code (build/dcgain_trimmed/slow_cold). The target skips a trimmed code that is the default, which the run before it already covers. `signoff sim signoff/biquad.toml dcgain --corner tt --samples 200 --at trim=0,9 -j 2 --out build/code0/dcgain_tt_trim0` gave tt at the default, which is also its trimmed code, and at TRIM 0, the lowest current the trim can set (row lp_dc_gain_trim0).
+
+| Corner | TRIM | Lowest (dB) | Highest (dB) | sigma (dB) | Samples outside -1 dB to 1 dB |
+|---|---|---|---|---|---|
+| tt | 9, default and trimmed | -0.280 | +0.126 | 0.069 | none |
+| tt | 0 | -0.364 | +0.176 | 0.089 | none |
+| slow_cold | 9, default | -0.316 | +0.135 | 0.076 | none |
+| slow_cold | 1, trimmed | -0.400 | +0.192 | 0.096 | none |
+| fast_hot | 9, default and trimmed | -0.289 | +0.129 | 0.070 | none |
+
+The same sample (59) is the lowest in every run. The spread grows by about a quarter at the trimmed slow_cold part and at TRIM 0 at tt, where the offset current takes a larger share of Gm3's smaller range, but every sample stays well inside the limit. At the default the extremes differ by up to 0.06 dB from those of the second repair, which came before the bias gained its trim chain.
+
+### Usable input at code 0
+
+The usable input at code c is 5 + c unit tails less 3 sigma of the DC current at V0 (doc/notes/linearity.md). Gm3's tail at code 0 comes from `signoff sim build/code0/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0 --at steps=0 --at trim=0,1,9,15 -j 2 --out build/code0/linearity/tails`, where build/code0/linearity/biquad.toml is signoff/biquad.toml with the linearity bench added, as `make linearity` writes it. The sigma is the one of the tables above.
+
+| Corner | TRIM | Gm3's tail (nA) | 3 sigma (nA) | Usable input (nA) |
+|---|---|---|---|---|
+| tt | 0 | 377.5 | 253.2 | 124.3 |
+| tt | 9 | 620.5 | 309 | 311.5 |
+| tt | 15 | 1041.9 | 375 | 666.9 |
+| slow_cold | 1, trimmed | 423.5 | 309 | 114.5 |
+| slow_cold | 9 | 676.6 | 372 | 304.6 |
+| fast_hot | 9 | 550.3 | 265.8 | 284.5 |
+
+The trimmed slow_cold part keeps 114.5 nA, against the hand estimate of 75 nA to 110 nA. Gm3's tail at code 0 at TRIM 0, 1, 9 and 15 from the same run is 404.2, 423.5, 676.6 and 1153.1 nA at slow_cold and 345.1, 360.0, 550.3 and 895.2 nA at fast_hot, but the sigma was not run at those points.
+
+The usable input was checked as in doc/notes/linearity.md, with 3 sigma forced into V0 in each direction and a tone of the usable input, by `signoff sim build/code0/linearity/biquad.toml linearity --corner CORNER --at code=0 --at steps=0 --at trim=N --at amplitude=USABLE --at forced=3SIGMA,-3SIGMA -j 2 --out build/code0/linearity/forced_CORNER_trimN`.
+
+| Corner | TRIM | Forced (nA) | Tone (nA) | THD (dBc) | Gain error at the tone (dB) | DC low-pass output (nA) |
+|---|---|---|---|---|---|---|
+| slow_cold | 1 | 309 | 114 | -20.25 | -0.23 | -304.4 |
+| slow_cold | 1 | -309 | 114 | -17.41 | -0.36 | 309.8 |
+| tt | 0 | 253.2 | 124 | -20.06 | -0.19 | -248.3 |
+| tt | 0 | -253.2 | 124 | -17.02 | -0.32 | 255.3 |
+
+The low-pass output held in all four runs, and its DC output followed the forced current within 5 nA.
+
+### Fixes
+
+Every corner's trimmed part meets the code-0 budget: 4.1 sigma or more of range and no sample of 200 outside -1 dB to 1 dB, and lp_dc_gain_trim0 holds at TRIM 0 at tt. Neither fix that the Process trim section names (longer mirror degeneration, or the trim moved to switched MIM units of C2 and C3) was therefore tried, and no cell changed. The slow_cold part at TRIM 1 is the one with least room (range between 4.1 and 4.4 sigma, lowest sample -0.40 dB). No corner's part takes TRIM 0, but a part between the corners might. `signoff sim signoff/biquad.toml offset --corner slow_cold,fast_hot --samples 200 --at trim=0 -j 2 --out build/code0/offset_trim0` and `signoff sim signoff/biquad.toml offset_range --corner slow_cold,fast_hot --at trim=0 -j 2 --out build/code0/offset_range_trim0` give the range there.
+
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
+|---|---|---|---|---|---|
+| tt | 0 | 375 | 375 | 84.4 | 4.4 |
+| slow_cold | 0 | 425 | 425 | 101 | 4.2 |
+| fast_hot | 0 | 325 | 300 | 73.3 | 4.1 |
+
+Even the lowest current of the trim keeps 4 sigma at every corner, with fast_hot at TRIM 0 the least (4.1 to 4.4 sigma within the 25 nA step). The 200-sample dcgain run was made at TRIM 0 only at tt.
