@@ -70,6 +70,22 @@ The drift grows steeply only near the top of the trim. At slow_cold it is 4.61% 
 
 A slow_cold part never takes TRIM 15. It trims to code 1 at -40 C, and at 27 C its f0 at TRIM 0 is already 93.4 kHz. The row holds the whole range at every corner, however, and the limit is not eased. The fix lies in the cells, which this round does not change. Either the core's headroom is set for the current at the top of the trim (2.7 uA at ss, 1.6 V, 85 C with low resistance), or the trim moves to switched MIM units of C2 and C3, which keep every current at its constant-gm value. Narrowing the range is no fix, because the crossings ff_passives_low and ff_hot_low_supply already take TRIM 0 and TRIM 15.
 
+### Attempts
+
+Each attempt ran on a copy of the project with the cells changed and the schematic core (`--schematic`), because the drawn core was not redrawn for them. The drift is bp_f0_drift_trim's figure at slow_cold and TRIM 15 (`signoff sim signoff/biquad.toml drift --corner slow_cold --at trim=15 --schematic`). The code-0 margin is Gm3's range over the sigma of the DC current at V0 at slow_cold's trimmed code, TRIM 1 (`signoff sim signoff/biquad.toml offset --corner slow_cold --at trim=1 --samples 200` and `offset_range --corner slow_cold --at trim=1 --schematic`), which must stay at least 4 (doc/notes/offset-code0.md).
+
+An operating point of the schematic at ss, 1.6 V, 85 C with low resistance showed where the headroom goes. From TRIM 9 to TRIM 15 the load mirrors' source falls from 1.367 V to 1.183 V through the 150 um degeneration, DP from 0.863 V to 0.61 V, the cascode bias from 0.448 V to 0.238 V and the mirror drains from 1.112 V to 0.976 V. The output copies' cascodes, whose drains sit near VCM, then keep only about 80 mV across them. The unit tails keep 127 mV, against 194 mV at TRIM 9.
+
+| Attempt | Drift at slow_cold, TRIM 15 (%) | Code-0 range over sigma at slow_cold, TRIM 1 | Outcome |
+|---|---|---|---|
+| as built, schematic | 16.13 | 425/103 = 4.1 (the offset runs of doc/notes/offset-code0.md) | misses the drift |
+| 1, every unit tail, the tail reference and the cascode bias tails w=4 l=4 instead of w=2 l=4 | 17.46 | not run | worse, the tails do not set the loss |
+| 2, every OTA mirror degeneration l=75 instead of l=150 | 8.62 | 450/136 = 3.3 | the drift is met, the code-0 budget fails |
+| 3, degeneration l=110 | 8.58 | 450/116 = 3.9 | the drift is met, the code-0 budget fails by a little |
+| 4, degeneration l=130 | 10.36 | 450/109 = 4.1 | both met at the points measured |
+
+The degeneration drop sets both figures in opposite directions. A longer resistor cuts the mirrors' offset currents and keeps the code-0 margin at a trimmed code, and a shorter one leaves the output cascodes room at the current of TRIM 15. About l=130 meets both at the two points measured. It is not taken yet, because it changes every OTA of the drawn core and moves every figure recorded with the present cells (the offset and dcgain records, the usable input, the trim and model tables, the power-down and supply figures). It needs the drawn resistors redrawn (layout/nb_ota.tcl draws each as three segments), core.toml again, every row at every corner, the offset and 200-sample dcgain runs at TRIM 0 and at each trimmed code, and the records rerun. The row stays in signoff/pending with its figure on the extracted core, 17.07%. The switched-MIM trim of the Process trim section remains the alternative that keeps every current at its constant-gm value.
+
 ## Crossings
 
 The crossings are in doc/notes/crossings.md.
