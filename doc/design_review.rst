@@ -83,3 +83,11 @@ The plan was reviewed before design work by reading it against the specification
      - Serious
      - The range is sized with gm ∝ R^-0.84 from the widest f0 at 27 C plus 3 sigma of f0 mismatch, R from 1.43 to 0.71 times 84.6 kOhm in steps of one segment (about 4 kOhm). At slow_cold TRIM 0 gives 96.96 kHz, and in 40 mismatch samples at slow_cold and fast_hot every part found a code within 100 kHz ±5% (doc/notes/trim.md).
      - trim at every corner (trim_f0_error, trim_steps, trim_steps_max), make trim-mismatch
+   * - Trimming a high-f0 part lowers every current, and with it Gm3's code-0 range faster than the sigma of the DC current at V0, because the mirrors' degeneration drop falls with the current. By hand the margin fell from 5.0 to 3.6 to 3.9 sigma at slow_cold's trimmed code, while every offset and dcgain run was judged at the default code only.
+     - Serious
+     - The code-0 budget is judged at each corner's trimmed code (TRIM 1 at slow_cold, the default 9 at tt and fast_hot) and at TRIM 0. At slow_cold and TRIM 1 the range is 425 nA to 450 nA against a sigma of 103 nA, 4.1 to 4.4 sigma, and no sample of 200 leaves -1 dB to 1 dB (-0.40 dB to +0.19 dB). At TRIM 0 the margin is 4.2 to 4.4 sigma at every corner. No cell change was needed. The datasheet gives the usable input at code 0 against the trim code (doc/notes/offset-code0.md).
+     - make offset and make dcgain-corners at the default and trimmed codes, dcgain with 200 samples at TRIM 0 (lp_dc_gain_trim0)
+   * - The top of the trim at ss, 1.6 V, 85 C with low resistance sets 2.7 uA of bias current, 1.8 times the current for which the core's headroom was set, and f0 there falls 17.07% from -40 C to 85 C against the 15% of bp_f0_drift_trim.
+     - Moderate
+     - No slow_cold part takes that code, but the row holds the whole range. Four attempts on the schematic found that the mirror degeneration sets this drift and the code-0 margin in opposite directions, and that l=130 instead of l=150 meets both at the points measured. It is not yet taken into the drawn core, and the row stays in signoff/pending (doc/notes/trim.md).
+     - drift at TRIM 0 and 15 at every corner (bp_f0_drift_trim)
