@@ -85,7 +85,7 @@ The plan was reviewed before design work by reading it against the specification
      - trim at every corner (trim_f0_error, trim_steps, trim_steps_max), make trim-mismatch
    * - Trimming a high-f0 part lowers every current, and with it Gm3's code-0 range faster than the sigma of the DC current at V0, because the mirrors' degeneration drop falls with the current. By hand the margin fell from 5.0 to 3.6 to 3.9 sigma at slow_cold's trimmed code, while every offset and dcgain run was judged at the default code only.
      - Serious
-     - The code-0 budget is judged at each corner's trimmed code (TRIM 1 at slow_cold, the default 9 at tt and fast_hot) and at TRIM 0. At slow_cold and TRIM 1 the range is 425 nA to 450 nA against a sigma of 103 nA, 4.1 to 4.4 sigma, and no sample of 200 leaves -1 dB to 1 dB (-0.40 dB to +0.19 dB). At TRIM 0 the margin is 4.2 to 4.4 sigma at every corner. No cell change was needed. The datasheet gives the usable input at code 0 against the trim code (doc/notes/offset-code0.md).
+     - The code-0 budget is judged at each corner's trimmed code (TRIM 1 at slow_cold, the default 9 at tt and fast_hot) and at TRIM 0. At slow_cold and TRIM 1 the range is 425 nA to 450 nA against a sigma of 103 nA, 4.1 to 4.4 sigma, and no sample of 200 leaves -1 dB to 1 dB (-0.40 dB to +0.19 dB). At TRIM 0 the margin is 4.1 to 4.4 sigma at every corner. No cell change was needed. The datasheet gives the usable input at code 0 against the trim code (doc/notes/offset-code0.md).
      - make offset and make dcgain-corners at the default and trimmed codes, dcgain with 200 samples at TRIM 0 (lp_dc_gain_trim0)
    * - The top of the trim at ss, 1.6 V, 85 C with low resistance sets 2.7 uA of bias current, 1.8 times the current for which the core's headroom was set, and f0 there falls 17.07% from -40 C to 85 C against the 15% of bp_f0_drift_trim.
      - Moderate
