@@ -2,6 +2,8 @@
 
 nerve-biquad is a current-mode OTA-C biquad for SKY130 (sky130A). One input current gives five simultaneous output currents, low-pass (ILP), high-pass (IHP), band-pass (IBP), band-stop (IBS) and all-pass (IAP), with Q of 1 and unit pass-band gain. A static 4-bit code sets the centre frequency from 25 kHz to 100 kHz in 16 linear steps. A constant-gm bias on one res_high_po resistor holds the centre frequency within ±15% of its 27 C value from -40 C to 85 C without trim. The block is meant for the bioimpedance channel of a wearable patch, where the five outputs serve demodulation and rejection at once.
 
+A power-down pin, PD, turns the bias and every transconductor off and ties the input to VCM, for a channel that is duty-cycled. A 4-bit process trim, TRIM0 to TRIM3, sets the bias resistor once for each part at 27 C, so that f0 at code 15 comes back to 100 kHz at any process corner.
+
 Four transconductors set the response. Gm0 is an active resistor at the input node V0, Gm1 is the summer, and Gm2 with C2 and Gm3 with C3 are the two integrators. Gm2 and Gm3 each have 20 pair units. Five are always on and the code switches groups of 1, 2, 4 and 8, so f0 is (5 + code)/20 of its code-15 value. The core is drawn in Magic, and every figure below marked "extracted core" simulates the netlist that Magic extracted from it. The bias and the code decode are schematics.
 
 ```
@@ -217,16 +219,16 @@ model/nb_biquad.sv is a real-number SystemVerilog model of all five outputs. It 
 
 | Corner | Model f0 (kHz) | Extracted core f0 (kHz) | Error (%) | Model Q | Extracted core Q |
 |---|---|---|---|---|---|
-| tt | 100.62 | 100.92 | 0.29 | 1.011 | 1.024 |
-| slow_cold | 130.97 | 131.48 | 0.39 | 1.020 | 1.033 |
-| fast_hot | 100.10 | 100.61 | 0.51 | 1.019 | 1.036 |
+| tt | 100.47 | 100.78 | 0.30 | 1.012 | 1.024 |
+| slow_cold | 130.57 | 131.06 | 0.37 | 1.020 | 1.033 |
+| fast_hot | 100.09 | 100.60 | 0.51 | 1.020 | 1.037 |
 
-The model bench printed every figure of this table in `signoff run signoff/biquad.toml` in the CI run of commit 4992ba0, and `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` runs it alone. The model's records over code, temperature and amplitude are in doc/notes/model.md, from `make model-records` in a clone of commit 73cd1b5. On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
+The model bench printed every figure of this table in `signoff run signoff/biquad.toml -j 8` on commit 4b06273, with the trim chain in the bias at its default code, and `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` runs it alone. The model's records over code, temperature and amplitude are in doc/notes/model.md, from `make model-records` in a clone of commit 73cd1b5. On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
 
 The model has the pins PD and TRIM0 to TRIM3 of nb_top. With PD high every output carries zero current and every state holds, and the model goes on from those states when PD falls. TRIM scales Gm2 and Gm3 by the ratios of IB and of a pair device's gm that a simulation of nb_bias gives at the corner against the default trim. At code 15 and tt the model reads 74.4 kHz at TRIM 0 and 133.7 kHz at TRIM 15, against 75.2 kHz and 132.2 kHz for the extracted core, so it is 1.1% off at either end of the trim (runs named in doc/notes/model.md).
 
 ## Area
 
-`signoff run signoff/core.toml` reports nb_core.area_um2 = 97,918 um² for the drawn core: the four transconductors, both capacitors with their series resistors and the tail reference diode. The bias (nb_bias) and the code decode (nb_decode) are not drawn and are not in that figure.
+`signoff run signoff/core.toml` on commit 4b06273 reports nb_core.area_um2 = 98,872 um² for the drawn core: the four transconductors, both capacitors with their series resistors, the tail reference diode and the input clamp of power-down. The bias (nb_bias) and the code decode (nb_decode) are not drawn and are not in that figure.
 
 ![nb_core layout](../layout/nb_core.png)
