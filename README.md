@@ -115,7 +115,7 @@ The project needs `signoff`, the sign-off command of this machine image, togethe
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole filter at tt (ac, codes, tran and power) and prints its figures |
-| `make check` | draws the core, regenerates the generated netlists, runs the measurement tests, prints the noise estimate at every corner and runs `signoff run` on each configuration in signoff/ |
+| `make check` | draws the core, regenerates the generated netlists, runs the measurement tests, prints the noise estimate and the supply rejection at every corner and runs `signoff run` on each configuration in signoff/ |
 | `make layout` | draws nb_core in Magic into build/layout/nb_core.gds |
 | `make plots` | writes layout/nb_core.png from the drawn core, and the datasheet's plots from the data of `make datasheet-data` |
 | `make offset` | Gm3's code-0 range and the sigma of the DC current at V0, 200 samples at each corner |
