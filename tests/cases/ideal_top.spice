@@ -18,6 +18,10 @@ Bawake awake VSS V = v(sleep) < 0.5 && v(awake_timer) > 0.5 ? 1 : 0
 Rawake awake VSS 1meg
 Bclamp IIN VCM I = v(sleep)*(v(IIN)-v(VCM))/20k
 
+* The linearity deck reads the tail current from node IB, and with no bias here that node would float and leave
+* the operating point to a transient start.
+Rib IB VSS 1T
+
 * code and temperature scaling of the integrators
 Bcode k VSS V = {weight0}*(v(CODE0)>v(VDD)/2?1:0) + {weight1}*(v(CODE1)>v(VDD)/2?1:0) + {weight2}*(v(CODE2)>v(VDD)/2?1:0) + {weight3}*(v(CODE3)>v(VDD)/2?1:0)
 Rk k VSS 1meg
