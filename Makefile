@@ -11,12 +11,16 @@ sim:
 
 check: layout generated test noise supply signoff
 
-# Magic draws the core from the kit's generators, and the GDS stays under build/.
+# Magic draws each block from the kit's generators, and the GDS stays under build/.
+LAYOUT_CELLS := nb_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/nb_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nb_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	test -s build/layout/nb_core.gds
+	for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no GDS"; exit 1; }; \
+	done
 
 # The datasheet's plots read the data that make datasheet-data leaves under build/datasheet.
 plots: layout datasheet-plots
