@@ -25,6 +25,7 @@ layout:
 # The datasheet's plots read the data that make datasheet-data leaves under build/datasheet.
 plots: layout datasheet-plots
 	$(PYTHON_EXE) layout/plot.py build/layout/nb_core.gds layout/nb_core.png 1200
+	$(PYTHON_EXE) layout/plot.py build/layout/nb_top.gds layout/nb_top.png 1200
 
 # regenerate the typed-out netlists and insist they match what is committed
 generated:

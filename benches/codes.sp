@@ -1,6 +1,6 @@
 nerve-biquad centre frequency at all 16 codes
 .param code=0
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

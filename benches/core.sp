@@ -1,6 +1,5 @@
 nerve-biquad drawn core alone at code 15
 .param code=15
-.include $ROOT/cells/nb_wires.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim.spice

@@ -1,7 +1,7 @@
 nerve-biquad low-pass gain at 1 Hz and code 0
 * Code 0 has the lowest integrator gain, so the output mirror errors show least diluted there.
 .param code=0
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

@@ -3,7 +3,7 @@ nerve-biquad low-pass distortion against input amplitude, from a settled operati
 .param amplitude=0.3u
 .param forced=0
 .param steps=8
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

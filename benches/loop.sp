@@ -1,6 +1,5 @@
 gm0 active-resistor loop margin
 .param code=15
-.include $ROOT/cells/nb_wires.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim.spice

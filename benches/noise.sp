@@ -1,6 +1,6 @@
 nerve-biquad output noise at code 15
 .param code=15
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

@@ -1,7 +1,7 @@
 nerve-biquad dc current into v0 that gm3 can cancel at code 0
 * The range is the forced input current at which the low-pass gain at 1 Hz has moved 0.5 dB from its value at zero current.
 .param code=0
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

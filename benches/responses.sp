@@ -1,6 +1,6 @@
 nerve-biquad five responses at code 0 and code 15
 .param code=0
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

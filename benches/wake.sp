@@ -1,6 +1,6 @@
 nerve-biquad wake from power-down at code 0, after a held start and after a short pulse
 .param code=0
-.include $ROOT/cells/nb_wires.spice
+.include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
 .include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice

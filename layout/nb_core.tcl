@@ -26,6 +26,7 @@ namespace eval nb_core {
 
     # Both ends of the Gm0 loop leave the input array downwards, so V0 carries no track out to the core's side.
     variable down_ports {IIN V0SENSE}
+    variable down_x [dict create]
     variable bottom_edge 0
 
     # V0 leaves Gm2 and Gm3 on the side away from the low-pass output.
@@ -196,6 +197,7 @@ proc nb_core::sideways {net layer x1 y1 x2 y2 side gutter_name} {
         rect metal2 [expr {$x - $wire / 2}] $bottom_edge [expr {$x + $wire / 2}] [expr {$bottom_edge + 1}]
         label $net c metal2
         port make
+        dict set nb_core::down_x $net $x
         if {$net ni $nb_core::nets} {
             return
         }
@@ -453,6 +455,8 @@ proc nb_core::draw {} {
 }
 
 nb_core::draw
-file mkdir build/layout
-gds write build/layout/nb_core.gds
-quit -noprompt
+if {![info exists ::assembling]} {
+    file mkdir build/layout
+    gds write build/layout/nb_core.gds
+    quit -noprompt
+}

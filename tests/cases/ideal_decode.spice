@@ -19,6 +19,3 @@ E15 TENB1 VSS VDD TRIM1 1
 E16 TENB2 VSS VDD TRIM2 1
 E17 TENB3 VSS VDD TRIM3 1
 .ends nb_decode
-* no wiring on the outputs and code lines
-.subckt nb_top_wires ILP IHP IBP IBS IAP CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3 VSS
-.ends nb_top_wires

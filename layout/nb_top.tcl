@@ -1,0 +1,263 @@
+set ::assembling 1
+set layout_folder [file dirname [info script]]
+source [file join $layout_folder nb_core.tcl]
+source [file join $layout_folder nb_bias.tcl]
+source [file join $layout_folder nb_decode.tcl]
+
+namespace eval nb_top {
+    namespace import ::geometry::um ::geometry::rect
+    variable pin_depth 2.0
+    variable pin_width 1.0
+    variable rail_width 2.0
+    variable gap 1.5
+
+    # The bias and the decode stand in one column left of the core, the bias under the core's port tracks
+    # and the decode over them, turned so that its outputs face the tracks.
+    # The trim lines take free tracks between the code lines and IB.
+    variable free_tracks {TEN0 132.6 TEN1 133.6 TEN2 134.6 TEN3 135.6}
+    variable core_nets {VSS VDD ILP IHP IBP IBS IAP SLEEPB SLEEP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM}
+    variable left_pins {VCM ILP IHP IBP IBS IAP}
+    variable top_pins {CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3}
+
+    # the bias steps left until none of its lines meets one of the decode's, at most this many steps
+    variable bias_steps 200
+    variable bias_step 0.25
+
+    variable landings [dict create]
+}
+
+proc nb_top::bounds {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+proc nb_top::place {cell instance x y orientation} {
+    load nb_top
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$orientation == 0} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    }
+    identify $instance
+    select clear
+}
+
+# a block's pins in the macro's coordinates, for a block placed upright or turned by 180 degrees
+proc nb_top::moved {pins x y orientation} {
+    set found {}
+    foreach pin $pins {
+        lassign $pin net layer x1 y1 x2 y2
+        if {$orientation == 180} {
+            lappend found [list $net $layer [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]]
+        } else {
+            lappend found [list $net $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        }
+    }
+    return $found
+}
+
+proc nb_top::track {net} {
+    variable free_tracks
+    if {[dict exists $free_tracks $net]} {
+        return [dict get $free_tracks $net]
+    }
+    return [nb_core::track $net]
+}
+
+# metal2 from a pin's outer edge to its track, and a via onto the track
+proc nb_top::land {pin} {
+    variable landings
+    lassign $pin net layer x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [track $net]
+    if {$y > $y2} {
+        nb_core::vertical $net $x $y2 [expr {$y + 0.25}]
+    } else {
+        nb_core::vertical $net $x [expr {$y - 0.25}] $y1
+    }
+    nb_core::via2 $x $y
+    dict lappend landings $net $x
+}
+
+# the bias's lines, tried at one offset, against the decode's, already claimed
+proc nb_top::bias_fits {pins} {
+    set saved $nb_core::claims
+    set fits 1
+    foreach pin $pins {
+        lassign $pin net layer x1 y1 x2 y2
+        if {$net ni $nb_top::core_nets && ![dict exists $nb_top::free_tracks $net]} {
+            continue
+        }
+        set x [expr {($x1 + $x2) / 2.0}]
+        if {[catch {nb_core::claim metal2 $net [expr {$x - 0.25}] $y2 [expr {$x + 0.25}] [expr {[track $net] + 0.25}]}]} {
+            set fits 0
+            break
+        }
+    }
+    set nb_core::claims $saved
+    return $fits
+}
+
+proc nb_top::pin {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+proc nb_top::draw {} {
+    variable gap
+    variable pin_depth
+    variable pin_width
+    variable rail_width
+    variable landings
+    variable bias_steps
+    variable bias_step
+
+    lassign [bounds nb_core] core_left core_bottom core_right core_top
+    lassign [bounds nb_bias] bias_x1 bias_y1 bias_x2 bias_y2
+    lassign [bounds nb_decode] decode_x1 decode_y1 decode_x2 decode_y2
+    set bias_width [expr {$bias_x2 - $bias_x1}]
+    set bias_height [expr {$bias_y2 - $bias_y1}]
+    set decode_width [expr {$decode_x2 - $decode_x1}]
+    set decode_height [expr {$decode_y2 - $decode_y1}]
+
+    set nb_core::claims [dict create metal2 {} metal3 {}]
+    set nb_core::blocks {}
+    load nb_top
+    set geometry::origin {0 0}
+
+    # core where it was drawn
+    place nb_core core 0 0 0
+
+    # decode over the port tracks, turned
+    set band_top [expr {[track VCM] + 1.5}]
+    set band_bottom [expr {[track VSS] - 1.5}]
+    set column_right [expr {$core_left - $gap}]
+    set decode_x [expr {$column_right + $decode_x1}]
+    set decode_y [expr {$band_top + $gap + $decode_height + $decode_y1}]
+    place nb_decode decode $decode_x $decode_y 180
+    set decode_pins [moved [nb_decode_pins] $decode_x $decode_y 180]
+    lappend nb_core::blocks [list decode [expr {$column_right - $decode_width}] [expr {$band_top + $gap}] \
+        $column_right [expr {$band_top + $gap + $decode_height}]]
+    foreach pin $decode_pins {
+        lassign $pin net
+        if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
+            land $pin
+        }
+    }
+
+    # bias under the port tracks, stepped left until its lines pass the decode's
+    set bias_top [expr {$band_bottom - $gap}]
+    set bias_y [expr {$bias_top - $bias_y2}]
+    set placed 0
+    for {set step 0} {$step < $bias_steps} {incr step} {
+        set bias_x [expr {$column_right - $step * $bias_step - $bias_x2}]
+        set bias_pins [moved [nb_bias_pins] $bias_x $bias_y 0]
+        if {[bias_fits $bias_pins]} {
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {
+        error "no offset of the bias lets its lines pass the decode's"
+    }
+    place nb_bias bias $bias_x $bias_y 0
+    lappend nb_core::blocks [list bias [expr {$bias_x + $bias_x1}] [expr {$bias_y + $bias_y1}] \
+        [expr {$bias_x + $bias_x2}] [expr {$bias_y + $bias_y2}]]
+    foreach pin $bias_pins {
+        land $pin
+    }
+    set column_left [expr {min($bias_x + $bias_x1, $column_right - $decode_width)}]
+
+    # macro edges
+    set left [expr {$column_left - $gap - 3 * $pin_width - 2 * $gap}]
+    set bottom [expr {min($core_bottom, $bias_y + $bias_y1) - 4 * $rail_width}]
+    set top [expr {max($core_top, $band_top + $gap + $decode_height) + 2 * $gap + $pin_depth}]
+    set strap_vss [expr {$left + $pin_width + $gap}]
+    set strap_vdd [expr {$strap_vss + $pin_width + $gap}]
+
+    # tracks from their leftmost landing to the core's port
+    foreach net $nb_top::core_nets {
+        set low [expr {$core_left + 0.5}]
+        if {[dict exists $landings $net]} {
+            set low [expr {min($low, [tcl::mathfunc::min {*}[dict get $landings $net]] - 0.25)}]
+        }
+        if {$net in $nb_top::left_pins} {
+            set low $left
+        }
+        if {$net eq "VSS"} {
+            set low [expr {$strap_vss - 0.25}]
+        }
+        if {$net eq "VDD"} {
+            set low [expr {$strap_vdd - 0.25}]
+        }
+        nb_core::horizontal $net [track $net] $low [expr {$core_left + 0.5}]
+    }
+    foreach net [dict keys $nb_top::free_tracks] {
+        set xs [dict get $landings $net]
+        nb_core::horizontal $net [track $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    }
+
+    # signal pins on the left edge
+    foreach net $nb_top::left_pins {
+        set y [track $net]
+        pin $net metal3 $left [expr {$y - 0.25}] [expr {$left + $pin_depth}] [expr {$y + 0.25}]
+    }
+
+    # rails down the left strip to wide pins on the left edge
+    # VSS also runs along the bottom edge to shield the input pin.
+    set vss_y [expr {$bottom + $rail_width / 2.0}]
+    set vdd_y [expr {$bias_y + $bias_y1 + $rail_width}]
+    nb_core::via2 $strap_vss [track VSS]
+    nb_core::vertical VSS $strap_vss $vss_y [track VSS]
+    nb_core::via2 $strap_vdd [track VDD]
+    nb_core::vertical VDD $strap_vdd $vdd_y [track VDD]
+    pin VDD metal3 $left [expr {$vdd_y - $rail_width / 2.0}] [expr {$strap_vdd + 0.25}] [expr {$vdd_y + $rail_width / 2.0}]
+    nb_core::via2 $strap_vdd $vdd_y
+    pin VSS metal3 $left $bottom [expr {$strap_vss + 0.25}] [expr {$bottom + $rail_width}]
+    nb_core::via2 $strap_vss $vss_y
+
+    # input pin on the bottom edge between VSS shapes, joined to the core's V0SENSE
+    set iin_x [dict get $nb_core::down_x IIN]
+    set sense_x [dict get $nb_core::down_x V0SENSE]
+    foreach x [list $iin_x $sense_x] {
+        rect metal2 [expr {$x - 0.25}] [expr {$core_bottom - 1.0}] [expr {$x + 0.25}] [expr {$core_bottom + 0.2}]
+    }
+    rect metal2 [expr {$iin_x - 0.25}] [expr {$core_bottom - 1.0}] [expr {$sense_x + 0.25}] [expr {$core_bottom - 0.5}]
+    set iin_y [expr {$bottom + $rail_width + $gap}]
+    rect metal2 [expr {$iin_x - 0.25}] $iin_y [expr {$iin_x + 0.25}] [expr {$core_bottom - 0.5}]
+    nb_core::via2 $iin_x $iin_y
+    pin IIN metal3 [expr {$iin_x - $pin_width / 2.0}] $bottom [expr {$iin_x + $pin_width / 2.0}] [expr {$iin_y + 0.25}]
+    set shield_left [expr {$iin_x - $pin_width / 2.0 - $gap - $rail_width}]
+    set shield_right [expr {$iin_x + $pin_width / 2.0 + $gap}]
+    rect metal3 $strap_vss $bottom [expr {$shield_left + $rail_width}] [expr {$bottom + $rail_width}]
+    rect metal3 $shield_left $bottom [expr {$shield_left + $rail_width}] [expr {$iin_y + 0.25}]
+    rect metal3 $shield_right $bottom [expr {$shield_right + $rail_width}] [expr {$iin_y + 0.25}]
+    # The right shield joins the left under the input's metal3, on metal2 well below the input's own metal2.
+    rect metal2 [expr {$shield_left + 0.5}] $bottom [expr {$shield_right + $rail_width - 0.5}] [expr {$bottom + 0.6}]
+    foreach x [list [expr {$shield_left + $rail_width / 2.0}] [expr {$shield_right + $rail_width / 2.0}]] {
+        nb_core::via2 $x [expr {$bottom + 0.3}]
+    }
+
+    # code, power-down and trim pins from the decode's inputs up to the top edge
+    foreach pin $decode_pins {
+        lassign $pin net layer x1 y1 x2 y2
+        if {$net ni $nb_top::top_pins} {
+            continue
+        }
+        set x [expr {($x1 + $x2) / 2.0}]
+        nb_core::vertical $net $x $y2 [expr {$top - $pin_depth / 2.0}]
+        nb_core::via2 $x [expr {$top - $pin_depth / 2.0}]
+        pin $net metal3 [expr {$x - $pin_width / 2.0}] [expr {$top - $pin_depth}] [expr {$x + $pin_width / 2.0}] $top
+    }
+    select top cell
+}
+
+nb_top::draw
+file mkdir build/layout
+gds write build/layout/nb_top.gds
+lef write build/layout/nb_top.lef -hide
+quit -noprompt
