@@ -167,4 +167,19 @@ CASES = [
     # noise of the ideal filter: the 10 kOhm load's own thermal noise, 1.29 pA/sqrt(Hz) at 27 C
     {"name": "noise_ideal", "bench": "noise", "expect": {
         "lp_density_pa_10khz": (1.25, 1.33), "lp_density_pa_100khz": (1.25, 1.33)}},
+    # decode levels: a known shift on one line read in both orders, a line stuck at VSS, a short run, a wrong input
+    {"name": "decode_ideal", "bench": "decode", "stand_in": ["ideal_decode_levels.spice"], "expect": {
+        "worst_level_mv": (0, 0.001)}},
+    {"name": "decode_shift_early", "bench": "decode", "stand_in": ["ideal_decode_levels.spice"],
+     "params": {"en0_shift": 0.07, "tenb3_shift": 0.03}, "expect": {"worst_level_mv": (69.9, 70.1)}},
+    {"name": "decode_shift_late", "bench": "decode", "stand_in": ["ideal_decode_levels.spice"],
+     "params": {"en0_shift": 0.03, "tenb3_shift": -0.07}, "expect": {"worst_level_mv": (69.9, 70.1)}},
+    {"name": "decode_sleep_stuck", "bench": "decode", "stand_in": ["ideal_decode_levels.spice"],
+     "params": {"sleep_gain": 0}, "expect": {"worst_level_mv": (1799, 1801)}},
+    {"name": "decode_short_run", "bench": "decode", "stand_in": ["ideal_decode_levels.spice"],
+     "edit": [("benches/decode.sp", "let stop = steps*step", "let stop = 0.5*steps*step")],
+     "expect": {"worst_level_mv": None}},
+    {"name": "decode_input_late", "bench": "decode", "stand_in": ["ideal_decode_levels.spice"],
+     "edit": [("benches/decode.sp", "pulse(0 {vdd} {16*step}", "pulse(0 {vdd} {17*step}")],
+     "expect": {"worst_level_mv": None}},
 ]
