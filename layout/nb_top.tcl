@@ -11,17 +11,14 @@ namespace eval nb_top {
     variable rail_width 2.0
     variable gap 1.5
 
-    # The bias and the decode stand in one column left of the core, the bias under the core's port tracks
-    # and the decode over them, turned so that its outputs face the tracks.
-    # The trim lines take free tracks between the code lines and IB.
+    # The bias and the decode lie under the MIM array, whose VSS bottom plate shields them from the integrator
+    # plates, beyond the core's own wires in the routing channel. Their lines rise on metal2 to the core's port
+    # tracks, which run on to them, and the trim lines take free tracks there.
+    variable clear_x 296
     variable free_tracks {TEN0 132.6 TEN1 133.6 TEN2 134.6 TEN3 135.6}
     variable core_nets {VSS VDD ILP IHP IBP IBS IAP SLEEPB SLEEP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM}
     variable left_pins {VCM ILP IHP IBP IBS IAP}
-    variable top_pins {CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3}
-
-    # the bias steps left until none of its lines meets one of the decode's, at most this many steps
-    variable bias_steps 200
-    variable bias_step 0.25
+    variable bottom_pins {CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3}
 
     variable landings [dict create]
 }
@@ -82,25 +79,6 @@ proc nb_top::land {pin} {
     dict lappend landings $net $x
 }
 
-# the bias's lines, tried at one offset, against the decode's, already claimed
-proc nb_top::bias_fits {pins} {
-    set saved $nb_core::claims
-    set fits 1
-    foreach pin $pins {
-        lassign $pin net layer x1 y1 x2 y2
-        if {$net ni $nb_top::core_nets && ![dict exists $nb_top::free_tracks $net]} {
-            continue
-        }
-        set x [expr {($x1 + $x2) / 2.0}]
-        if {[catch {nb_core::claim metal2 $net [expr {$x - 0.25}] $y2 [expr {$x + 0.25}] [expr {[track $net] + 0.25}]}]} {
-            set fits 0
-            break
-        }
-    }
-    set nb_core::claims $saved
-    return $fits
-}
-
 proc nb_top::pin {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $net c $layer
@@ -113,16 +91,16 @@ proc nb_top::draw {} {
     variable pin_width
     variable rail_width
     variable landings
-    variable bias_steps
-    variable bias_step
+    variable clear_x
 
     lassign [bounds nb_core] core_left core_bottom core_right core_top
     lassign [bounds nb_bias] bias_x1 bias_y1 bias_x2 bias_y2
     lassign [bounds nb_decode] decode_x1 decode_y1 decode_x2 decode_y2
-    set bias_width [expr {$bias_x2 - $bias_x1}]
-    set bias_height [expr {$bias_y2 - $bias_y1}]
-    set decode_width [expr {$decode_x2 - $decode_x1}]
-    set decode_height [expr {$decode_y2 - $decode_y1}]
+    set plates [lsearch -index 0 -inline $nb_core::blocks capacitor_array]
+    lassign $plates name cap_x1 cap_y1 cap_x2 cap_y2
+    set shield_low [expr {$cap_y1 + $nb_cap::bus_width + $nb_cap::bus_gap}]
+    set shield_high [expr {$cap_y2 - $nb_cap::bus_width - $nb_cap::bus_gap}]
+    set track_ends $nb_core::track_span
 
     set nb_core::claims [dict create metal2 {} metal3 {}]
     set nb_core::blocks {}
@@ -132,70 +110,49 @@ proc nb_top::draw {} {
     # core where it was drawn
     place nb_core core 0 0 0
 
-    # decode over the port tracks, turned
-    set band_top [expr {[track VCM] + 1.5}]
-    set band_bottom [expr {[track VSS] - 1.5}]
-    set column_right [expr {$core_left - $gap}]
-    set decode_x [expr {$column_right + $decode_x1}]
-    set decode_y [expr {$band_top + $gap + $decode_height + $decode_y1}]
-    place nb_decode decode $decode_x $decode_y 180
-    set decode_pins [moved [nb_decode_pins] $decode_x $decode_y 180]
-    lappend nb_core::blocks [list decode [expr {$column_right - $decode_width}] [expr {$band_top + $gap}] \
-        $column_right [expr {$band_top + $gap + $decode_height}]]
-    foreach pin $decode_pins {
+    # decode and bias side by side under the MIM bottom plate
+    set decode_x [expr {$clear_x - $decode_x1}]
+    set decode_y [expr {$shield_low + $gap - $decode_y1}]
+    set bias_x [expr {$decode_x + $decode_x2 + 2 * $gap - $bias_x1}]
+    set bias_y [expr {$shield_low + $gap - $bias_y1}]
+    if {$bias_x + $bias_x2 > $cap_x2 - $gap || $bias_y + $bias_y2 > $shield_high - $gap} {
+        error "the bias and the decode do not fit under the MIM array"
+    }
+    place nb_decode decode $decode_x $decode_y 0
+    place nb_bias bias $bias_x $bias_y 0
+    set decode_pins [moved [nb_decode_pins] $decode_x $decode_y 0]
+    set bias_pins [moved [nb_bias_pins] $bias_x $bias_y 0]
+    lappend nb_core::blocks [list decode [expr {$decode_x + $decode_x1}] [expr {$decode_y + $decode_y1}] \
+        [expr {$decode_x + $decode_x2}] [expr {$decode_y + $decode_y2}]]
+    lappend nb_core::blocks [list bias [expr {$bias_x + $bias_x1}] [expr {$bias_y + $bias_y1}] \
+        [expr {$bias_x + $bias_x2}] [expr {$bias_y + $bias_y2}]]
+    foreach pin [concat $decode_pins $bias_pins] {
         lassign $pin net
         if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
             land $pin
         }
     }
 
-    # bias under the port tracks, stepped left until its lines pass the decode's
-    set bias_top [expr {$band_bottom - $gap}]
-    set bias_y [expr {$bias_top - $bias_y2}]
-    set placed 0
-    for {set step 0} {$step < $bias_steps} {incr step} {
-        set bias_x [expr {$column_right - $step * $bias_step - $bias_x2}]
-        set bias_pins [moved [nb_bias_pins] $bias_x $bias_y 0]
-        if {[bias_fits $bias_pins]} {
-            set placed 1
-            break
-        }
-    }
-    if {!$placed} {
-        error "no offset of the bias lets its lines pass the decode's"
-    }
-    place nb_bias bias $bias_x $bias_y 0
-    lappend nb_core::blocks [list bias [expr {$bias_x + $bias_x1}] [expr {$bias_y + $bias_y1}] \
-        [expr {$bias_x + $bias_x2}] [expr {$bias_y + $bias_y2}]]
-    foreach pin $bias_pins {
-        land $pin
-    }
-    set column_left [expr {min($bias_x + $bias_x1, $column_right - $decode_width)}]
-
     # macro edges
-    set left [expr {$column_left - $gap - 3 * $pin_width - 2 * $gap}]
-    set bottom [expr {min($core_bottom, $bias_y + $bias_y1) - 4 * $rail_width}]
-    set top [expr {max($core_top, $band_top + $gap + $decode_height) + 2 * $gap + $pin_depth}]
+    set left [expr {$core_left - 2 * $pin_width - 3 * $gap}]
+    set bottom [expr {$core_bottom - 2 * $rail_width - 2 * $gap}]
     set strap_vss [expr {$left + $pin_width + $gap}]
     set strap_vdd [expr {$strap_vss + $pin_width + $gap}]
 
-    # tracks from their leftmost landing to the core's port
+    # port tracks on from the core to the blocks' lines, and out to the left edge
     foreach net $nb_top::core_nets {
+        lassign [dict get $track_ends $net] low high
         set low [expr {$core_left + 0.5}]
         if {[dict exists $landings $net]} {
-            set low [expr {min($low, [tcl::mathfunc::min {*}[dict get $landings $net]] - 0.25)}]
+            set high [expr {max($high, [tcl::mathfunc::max {*}[dict get $landings $net]])}]
+            nb_core::horizontal $net [track $net] [expr {[lindex [dict get $track_ends $net] 1] - 0.25}] [expr {$high + 0.25}]
         }
         if {$net in $nb_top::left_pins} {
-            set low $left
+            nb_core::horizontal $net [track $net] $left $low
         }
-        if {$net eq "VSS"} {
-            set low [expr {$strap_vss - 0.25}]
-        }
-        if {$net eq "VDD"} {
-            set low [expr {$strap_vdd - 0.25}]
-        }
-        nb_core::horizontal $net [track $net] $low [expr {$core_left + 0.5}]
     }
+    nb_core::horizontal VSS [track VSS] [expr {$strap_vss - 0.25}] $low
+    nb_core::horizontal VDD [track VDD] [expr {$strap_vdd - 0.25}] $low
     foreach net [dict keys $nb_top::free_tracks] {
         set xs [dict get $landings $net]
         nb_core::horizontal $net [track $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
@@ -210,7 +167,7 @@ proc nb_top::draw {} {
     # rails down the left strip to wide pins on the left edge
     # VSS also runs along the bottom edge to shield the input pin.
     set vss_y [expr {$bottom + $rail_width / 2.0}]
-    set vdd_y [expr {$bias_y + $bias_y1 + $rail_width}]
+    set vdd_y [expr {[track VSS] - 8 * $rail_width}]
     nb_core::via2 $strap_vss [track VSS]
     nb_core::vertical VSS $strap_vss $vss_y [track VSS]
     nb_core::via2 $strap_vdd [track VDD]
@@ -242,16 +199,16 @@ proc nb_top::draw {} {
         nb_core::via2 $x [expr {$bottom + 0.3}]
     }
 
-    # code, power-down and trim pins from the decode's inputs up to the top edge
+    # code, power-down and trim pins from the decode's inputs down to the bottom edge
     foreach pin $decode_pins {
         lassign $pin net layer x1 y1 x2 y2
-        if {$net ni $nb_top::top_pins} {
+        if {$net ni $nb_top::bottom_pins} {
             continue
         }
         set x [expr {($x1 + $x2) / 2.0}]
-        nb_core::vertical $net $x $y2 [expr {$top - $pin_depth / 2.0}]
-        nb_core::via2 $x [expr {$top - $pin_depth / 2.0}]
-        pin $net metal3 [expr {$x - $pin_width / 2.0}] [expr {$top - $pin_depth}] [expr {$x + $pin_width / 2.0}] $top
+        nb_core::vertical $net $x [expr {$bottom + $pin_depth / 2.0}] $y1
+        nb_core::via2 $x [expr {$bottom + $pin_depth / 2.0}]
+        pin $net metal3 [expr {$x - $pin_width / 2.0}] $bottom [expr {$x + $pin_width / 2.0}] [expr {$bottom + $pin_depth}]
     }
     select top cell
 }
