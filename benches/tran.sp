@@ -40,8 +40,17 @@ let step = 1/(tone*400)
 tran $&step $&stop 0 $&step
 set fourgridsize = 4096
 fourier $tone vlp#branch vhp#branch vbp#branch vbs#branch vap#branch vin#branch
-let lp_thd_dbc = 20*log10(thd11/100)
-echo "lp_thd_dbc = $&lp_thd_dbc"
+* A missing low-pass output leaves only the charge of its route, whose distortion means nothing.
+let row = fourier11[1]
+let magnitude_lp = row[1]
+let row = fourier16[1]
+let floor_lp = 0.01*row[1]
+if magnitude_lp > floor_lp
+  let lp_thd_dbc = 20*log10(thd11/100)
+  echo "lp_thd_dbc = $&lp_thd_dbc"
+else
+  echo "no low-pass tone, so no distortion figure"
+end
 
 * outputs at the tone against the ideal biquad
 let w0 = 2*pi*$f0
