@@ -12,7 +12,7 @@ sim:
 check: layout generated test noise supply signoff
 
 # Magic draws each block from the kit's generators, and the GDS stays under build/.
-LAYOUT_CELLS := nb_core
+LAYOUT_CELLS := nb_core nb_bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
