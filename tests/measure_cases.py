@@ -167,4 +167,18 @@ CASES = [
     # noise of the ideal filter: the 10 kOhm load's own thermal noise, 1.29 pA/sqrt(Hz) at 27 C
     {"name": "noise_ideal", "bench": "noise", "expect": {
         "lp_density_pa_10khz": (1.25, 1.33), "lp_density_pa_100khz": (1.25, 1.33)}},
+
+    # bias start-up: the band is entered at 90% of a linear 1 us rise, and re-entered after a dip
+    {"name": "bias_known", "bench": "bias", "stand_in": ["ideal_bias.spice"], "expect": {
+        "startup_us": (20.85, 20.95), "ib_final_ua": (0.99, 1.01)}},
+    {"name": "bias_late", "bench": "bias", "stand_in": ["ideal_bias.spice"], "params": {"bias_on": "40u"}, "expect": {
+        "startup_us": (40.85, 40.95)}},
+    {"name": "bias_dip", "bench": "bias", "stand_in": ["ideal_bias.spice"], "params": {"dip_at": "60u", "dip_depth": 0.5},
+     "expect": {"startup_us": (60.85, 60.95)}},
+    {"name": "bias_drifting", "bench": "bias", "stand_in": ["ideal_bias.spice"], "params": {"bias_drift": 0.2},
+     "expect": {"startup_us": None}},
+    {"name": "bias_dead", "bench": "bias", "stand_in": ["ideal_bias.spice"], "params": {"bias_level": 0},
+     "expect": {"startup_us": None}},
+    {"name": "bias_reversed", "bench": "bias", "stand_in": ["ideal_bias.spice"], "params": {"bias_level": "-1u"},
+     "expect": {"startup_us": None}},
 ]
