@@ -17,7 +17,7 @@ namespace eval nb_bias {
     variable first_row 1.5
     variable rows 18
     variable columns 7
-    variable bottom_rail 0.2
+    variable bottom_rail 0.325
     variable top_rail 23.1
 
     # One M1 copy in each row of five; row 15 - r mirrors row r through the centre, so both
