@@ -14,7 +14,9 @@ namespace eval nb_top {
     # The bias and the decode lie under the MIM array, whose VSS bottom plate shields them from the integrator
     # plates, beyond the core's own wires in the routing channel. Their lines rise on metal2 to the core's port
     # tracks, which run on to them, and the trim lines take free tracks there.
-    variable clear_x 296
+    # the blocks step right from the MIM array's left edge until no line of theirs meets a wire of the core
+    variable steps 400
+    variable step 0.25
     variable free_tracks {TEN0 132.6 TEN1 133.6 TEN2 134.6 TEN3 135.6}
     variable core_nets {VSS VDD ILP IHP IBP IBS IAP SLEEPB SLEEP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM}
     variable left_pins {VCM ILP IHP IBP IBS IAP}
@@ -65,17 +67,19 @@ proc nb_top::track {net} {
 }
 
 # metal2 from a pin's outer edge to its track, and a via onto the track
-proc nb_top::land {pin} {
+proc nb_top::land {pin {draw 1}} {
     variable landings
     lassign $pin net layer x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     set y [track $net]
-    if {$y > $y2} {
-        nb_core::vertical $net $x $y2 [expr {$y + 0.25}]
+    set low [expr {$y > $y2 ? $y2 : $y - 0.25}]
+    set high [expr {$y > $y2 ? $y + 0.25 : $y1}]
+    if {$draw} {
+        nb_core::vertical $net $x $low $high
+        nb_core::via2 $x $y
     } else {
-        nb_core::vertical $net $x [expr {$y - 0.25}] $y1
+        nb_core::claim metal2 $net [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
     }
-    nb_core::via2 $x $y
     dict lappend landings $net $x
 }
 
@@ -91,7 +95,8 @@ proc nb_top::draw {} {
     variable pin_width
     variable rail_width
     variable landings
-    variable clear_x
+    variable steps
+    variable step
 
     lassign [bounds nb_core] core_left core_bottom core_right core_top
     lassign [bounds nb_bias] bias_x1 bias_y1 bias_x2 bias_y2
@@ -102,31 +107,48 @@ proc nb_top::draw {} {
     set shield_high [expr {$cap_y2 - $nb_cap::bus_width - $nb_cap::bus_gap}]
     set track_ends $nb_core::track_span
 
-    set nb_core::claims [dict create metal2 {} metal3 {}]
-    set nb_core::blocks {}
+    # the core's own wires stay claimed, and its blocks too, apart from the MIM array
+    set nb_core::blocks [lsearch -all -inline -not -index 0 $nb_core::blocks capacitor_array]
     load nb_top
     set geometry::origin {0 0}
 
     # core where it was drawn
     place nb_core core 0 0 0
 
-    # decode and bias side by side under the MIM bottom plate
-    set decode_x [expr {$clear_x - $decode_x1}]
-    set decode_y [expr {$shield_low + $gap - $decode_y1}]
-    set bias_x [expr {$decode_x + $decode_x2 + 2 * $gap - $bias_x1}]
+    # bias and decode side by side under the MIM bottom plate
     set bias_y [expr {$shield_low + $gap - $bias_y1}]
-    if {$bias_x + $bias_x2 > $cap_x2 - $gap || $bias_y + $bias_y2 > $shield_high - $gap} {
+    set decode_y [expr {$shield_low + $gap - $decode_y1}]
+    set placed 0
+    for {set index 0} {$index < $steps} {incr index} {
+        set bias_x [expr {$cap_x1 + $gap + $index * $step - $bias_x1}]
+        set decode_x [expr {$bias_x + $bias_x2 + 2 * $gap - $decode_x1}]
+        set decode_pins [moved [nb_decode_pins] $decode_x $decode_y 0]
+        set bias_pins [moved [nb_bias_pins] $bias_x $bias_y 0]
+        set saved [list $nb_core::claims $landings]
+        set clear [expr {![catch {
+            foreach pin [concat $bias_pins $decode_pins] {
+                lassign $pin net
+                if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
+                    land $pin 0
+                }
+            }
+        }]}]
+        lassign $saved ::nb_core::claims landings
+        if {$clear} {
+            set placed 1
+            break
+        }
+    }
+    if {!$placed || $decode_x + $decode_x2 > $cap_x2 - $gap || $bias_y + $bias_y2 > $shield_high - $gap} {
         error "the bias and the decode do not fit under the MIM array"
     }
-    place nb_decode decode $decode_x $decode_y 0
     place nb_bias bias $bias_x $bias_y 0
-    set decode_pins [moved [nb_decode_pins] $decode_x $decode_y 0]
-    set bias_pins [moved [nb_bias_pins] $bias_x $bias_y 0]
+    place nb_decode decode $decode_x $decode_y 0
     lappend nb_core::blocks [list decode [expr {$decode_x + $decode_x1}] [expr {$decode_y + $decode_y1}] \
         [expr {$decode_x + $decode_x2}] [expr {$decode_y + $decode_y2}]]
     lappend nb_core::blocks [list bias [expr {$bias_x + $bias_x1}] [expr {$bias_y + $bias_y1}] \
         [expr {$bias_x + $bias_x2}] [expr {$bias_y + $bias_y2}]]
-    foreach pin [concat $decode_pins $bias_pins] {
+    foreach pin [concat $bias_pins $decode_pins] {
         lassign $pin net
         if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
             land $pin
