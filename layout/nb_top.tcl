@@ -238,5 +238,5 @@ proc nb_top::draw {} {
 nb_top::draw
 file mkdir build/layout
 gds write build/layout/nb_top.gds
-lef write build/layout/nb_top.lef -hide
+lef write build/layout/nb_top.lef -hide -pinonly
 quit -noprompt
