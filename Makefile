@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
 
-.PHONY: sim check layout plots test generated noise supply offset dcgain-corners trim-mismatch crossings model-records signoff clean
+.PHONY: sim check layout pins plots test generated noise supply offset dcgain-corners trim-mismatch crossings model-records signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac --corner tt
@@ -27,6 +27,10 @@ plots: layout datasheet-plots
 	$(PYTHON_EXE) layout/plot.py build/layout/nb_core.gds layout/nb_core.png 1200
 	$(PYTHON_EXE) layout/plot.py build/layout/nb_top.gds layout/nb_top.png 1200
 
+# the macro's outline and pin table for the datasheet, from the LEF that Magic writes
+pins: layout
+	python3 layout/pins.py build/layout/nb_top.lef
+
 # regenerate the typed-out netlists and insist they match what is committed
 generated:
 	python3 cells/gen_nb_cap.py > cells/nb_cap.spice
@@ -37,6 +41,7 @@ generated:
 test: model-test linearity-test datasheet-test
 	python3 tests/model_bench_tests.py
 	python3 tests/run_measure_tests.py
+	python3 layout/pins.py test
 
 # The noise estimate gates nothing, so no row makes signoff run it.
 noise:
