@@ -96,8 +96,17 @@ crossings:
 model-records:
 	signoff sim signoff/biquad.toml model_records --corner tt,slow_cold,fast_hot -j 3 --out build/model_records
 
+# The filter's run takes most of the time, so the small configurations run beside it on two of the cores.
 signoff:
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build
+	@{ signoff run signoff/biquad.toml -j 6 > build/signoff-biquad.log 2>&1; echo $$? > build/signoff-biquad.status; } & \
+	status=0; \
+	for config in $(filter-out signoff/biquad.toml,$(CONFIGS)); do \
+	  echo "signoff run $$config"; signoff run $$config -j 2 || status=1; \
+	done; \
+	wait; \
+	echo "signoff run signoff/biquad.toml"; cat build/signoff-biquad.log; \
+	test "$$(cat build/signoff-biquad.status)" = 0 && test $$status = 0
 
 clean:
 	rm -rf build

@@ -91,3 +91,15 @@ The plan was reviewed before design work by reading it against the specification
      - Moderate
      - No slow_cold part takes that code, but the row holds the whole range. Four attempts on the schematic found that the mirror degeneration sets this drift and the code-0 margin in opposite directions, and that l=130 instead of l=150 meets both at the points measured. It is not yet taken into the drawn core, and the row stays in signoff/pending (doc/notes/trim.md).
      - drift at TRIM 0 and 15 at every corner (bp_f0_drift_trim)
+   * - IIN is V0 itself, and nothing bounded what the chip adds at the pin. By hand 1 pF there moves the V0 pole from about 10 MHz to 1.5 MHz and raises Q at fast_hot to about 1.10, and 1 fF from IIN into an output route moves the low-pass output at 10·f0 by about 0.4 dB.
+     - Minor
+     - IIN has its own stretch of the bottom edge between two VSS shapes, and the macro's routes add no coupling from it to any output. The datasheet allows at most 0.3 pF on IIN and 0.1 fF from IIN to any output outside the macro, and the top bench loads IIN with 0.3 pF. With the mirror degeneration at l=150, 0.3 pF raised Q by about 0.01 and top_function from 0.63 dB to 0.79 dB at fast_hot, and 1.4 pF failed it at every corner (doc/notes/macro-layout.md).
+     - top at every corner (top_function), the same bench against the capacitance on IIN
+   * - The 15 fF wiring budget of the mirror nodes cannot be met by floorplan alone, because each array spine and each OTA's mirror gates hold about 25 fF before any channel wiring.
+     - Minor
+     - The macro keeps the core's floorplan and lays the bias and the decode under the MIM array, away from every mirror node, so the drawn DP and DN nodes keep 22 fF to 49 fF and wiring_budget stays in signoff/pending with that figure. The figures that the budget protects are judged instead: the function rows keep at least 0.2 dB of margin on the extracted blocks. No bench reads the mirror poles on the extracted core; by hand Gm3's DP pole is near 13 MHz before the series resistor cancels its lag (doc/notes/macro-layout.md).
+     - ac (function_typical), core (core_function) and top (top_function) at every corner on extracted layout
+   * - nb_top.spice instantiated nb_top_wires, ideal capacitors that LVS of the drawn macro cannot match.
+     - Minor
+     - nb_top lost them. The benches that join the extracted blocks through the schematic nb_top load each output with its route from the extracted macro, 1.3 fF to 10.2 fF against the 200 fF estimated before, and the input with 5.0 fF (benches/routes.spice, doc/notes/macro-layout.md). top.toml's LVS matches the drawn macro against the schematic.
+     - top (LVS of nb_top), every biquad row
