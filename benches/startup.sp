@@ -2,20 +2,24 @@ nerve-biquad bias start-up from a 10 us supply ramp
 .param code=15
 .include $ROOT/benches/routes.spice
 .include $ROOT/cells/nb_core.spice
-.include $ROOT/cells/nb_top.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim.spice
 
-XDUT vdd 0 vcm iin ilp ihp ibp ibs iap code0 code1 code2 code3 pd trim0 trim1 trim2 trim3 nb_top
+* the blocks of nb_top, joined as there, with the bias output read through a 0 V source
+* The drawn bias's devices are renumbered in its extracted netlist, so no device current can be probed.
+XBIAS vdd 0 ib_bias sleep sleepb ten0 ten1 ten2 ten3 nb_bias
+Vib ib_bias ib 0
+XDECODE vdd 0 code0 code1 code2 code3 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 sleep sleepb ten0 ten1 ten2 ten3 tenb0 tenb1 tenb2 tenb3 nb_decode
+XCORE vdd 0 vcm iin iin ilp ihp ibp ibs iap ib en0 en1 en2 en3 enb0 enb1 enb2 enb3 sleep sleepb nb_core
 * VCM is held from t = 0 while VDD ramps, so the PMOS drains tied to it start forward-biased.
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Iin reference input_source dc 0
 
 .control
 set num_threads=1
-save @m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+save vib#branch
 tran 20n 150u
-let bias = abs(@m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
+let bias = vib#branch
 let final = bias[length(bias) - 1]
 meas tran ib_before_end find bias at=135u
 
