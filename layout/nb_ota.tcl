@@ -8,7 +8,7 @@ namespace eval nb_ota {
 
     variable slot_pitch 5.5
     variable segment_pitch 0.83
-    variable segment_length 50
+    variable segment_length 44
     variable segments_per_resistor 3
     variable tail_count 10
     variable tail_first 3.16
@@ -222,7 +222,8 @@ proc nb_ota::draw {cell} {
     set row_span [expr {($rows - 1) / 2.0 * $segment_pitch}]
     set head_inner [expr {$segment_length / 2.0 - 0.055}]
     set head_outer [expr {$segment_length / 2.0 + 2.05}]
-    set width [expr {$segment_length + 5.82}]
+    # The cascode bias tails set the width once the resistor is shorter than their row.
+    set width [expr {max($segment_length + 5.82, ($tail_count - 1) * $slot_pitch + 2 * $tail_first)}]
     set centre_x [expr {$width / 2.0}]
     set centre_y [expr {$row_span + 1.005}]
     set ring_x [expr {$centre_x - $segment_length / 2.0 - 2.645}]
