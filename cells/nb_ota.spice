@@ -1,8 +1,9 @@
 .subckt nb_ota DP DN DUMMY_P DUMMY_N OP1 OP2 ON1 ON2 VBN VDD VSS
 * loads
-* Each PMOS mirror device has its own 150 um of res_high_po, which drops about 0.18 V at tt and 0.23 V where the bias current peaks (ss, 1.6 V, 85 C, res low).
+* Each PMOS mirror device has its own 132 um of res_high_po, which drops about 0.16 V at tt and 0.2 V where the bias current peaks (ss, 1.6 V, 85 C, res low).
 * The degeneration cuts each copy's offset current, which Gm3 must cancel at code 0, to about 0.6 of an undegenerated mirror.
-* W/L 13 leaves the device near weak inversion, so the whole drop from VDD to DP stays 50 mV below the first cut's at that corner.
+* 132 um rather than 150 um leaves the output mirrors and the pairs room at the current of TRIM 15 and still keeps 4 sigma of code-0 range at a trimmed code.
+* W/L 13 leaves the device near weak inversion, so the whole drop from VDD to DP stays 80 mV below the first cut's at that corner.
 * The idle units' dummy pairs return their current to the mirror drain, below the cascode, to keep their drains off DP.
 Xload_p_mirror DUMMY_P DP load_p_source VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p_degeneration VDD load_p_source VSS sky130_fd_pr__res_high_po_0p35 l=132

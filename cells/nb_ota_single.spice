@@ -1,6 +1,6 @@
 .subckt nb_ota_single DP DN OP1 VBN VDD VSS
 * loads
-* nb_ota's 150 um degeneration on each PMOS mirror device, whose offset current Gm3 must cancel at code 0 like the other OTAs'.
+* nb_ota's 132 um degeneration on each PMOS mirror device, whose offset current Gm3 must cancel at code 0 like the other OTAs'.
 * W/L 10 keeps a little more gm than nb_ota's, because Gm0's DP pole sits inside its active-resistor loop.
 Xload_p_mirror load_p_middle DP load_p_source VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xload_p_degeneration VDD load_p_source VSS sky130_fd_pr__res_high_po_0p35 l=132
