@@ -131,45 +131,49 @@ With 200 samples, `signoff run signoff/biquad.toml` gives lp_dc_gain_200 from -0
 
 ## At the trimmed codes
 
+The records of this section are taken with every OTA mirror degeneration at l=132, which replaced l=150 so that bp_f0_drift_trim is met at the top of the trim (doc/notes/trim.md, Drift at the ends of the trim). The figures with l=150 stand beside them where they were recorded. Each degeneration now drops 0.15 V to 0.17 V at tt and 0.205 V at ss, 1.6 V, 85 C with low resistance (against 0.233 V with l=150), and the whole drop from VDD to Gm3's DP at that crossing is 0.701 V (against 0.737 V), from the operating point of the headroom runs of doc/notes/trim.md.
+
 A part is trimmed once so that f0 at code 15 lies nearest 100 kHz, and a trim that lowers f0 lowers every current with it. The code-0 budget (Gm3's range at least 4 sigma of the DC current at V0, no sample of 200 outside -1 dB to 1 dB) is therefore judged at the code that each corner's part takes as well as at the default TRIM 9.
 
 ### Trimmed codes
 
-`signoff sim signoff/biquad.toml ac --corner tt,slow_cold,fast_hot --at trim=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j 2 --out build/code0/ac_trim_sweep` gives the band-pass f0 at code 15 (bp_f0_khz) at every trim code, nominal, on the extracted core with nb_bias and nb_decode as schematics.
+The trim bench (`signoff sim signoff/biquad.toml trim --corner tt,slow_cold,fast_hot -j 2 --out build/degeneration/trim`) gives the band-pass f0 at code 15 at every trim code, nominal, on the extracted core with nb_bias and nb_decode as schematics. With l=150 the same figures came from `signoff sim signoff/biquad.toml ac --corner tt,slow_cold,fast_hot --at trim=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j 2 --out build/code0/ac_trim_sweep` and lay within 0.9% of these.
 
 | TRIM | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) |
 |---|---|---|---|
-| 0 | 75.18 | 96.96 | 74.59 |
-| 1 | 77.30 | 99.77 | 76.74 |
-| 2 | 79.58 | 102.79 | 79.04 |
-| 8 | 97.04 | 126.08 | 96.79 |
-| 9 | 100.78 | 131.06 | 100.60 |
-| 10 | 104.87 | 136.53 | 104.79 |
-| 15 | 132.21 | 172.13 | 133.00 |
+| 0 | 75.22 | 97.06 | 74.31 |
+| 1 | 77.35 | 99.88 | 76.44 |
+| 2 | 79.63 | 102.92 | 78.72 |
+| 8 | 97.13 | 126.31 | 96.28 |
+| 9 | 100.87 | 131.33 | 100.05 |
+| 10 | 104.99 | 136.85 | 104.20 |
+| 15 | 132.65 | 173.62 | 132.21 |
 
-The trimmed code is 9 at tt (+0.78%) and at fast_hot (+0.60%), the default, and 1 at slow_cold (-0.23%). Only slow_cold's part moves, by eight codes, so its R is 29/21 = 1.38 times the default's and every current falls with it. The Makefile holds these codes as TRIMMED.
+The trimmed code is 9 at tt (+0.87%) and at fast_hot (+0.05%), the default, and 1 at slow_cold (-0.12%), the same codes as with l=150. Only slow_cold's part moves, by eight codes, so its R is 29/21 = 1.38 times the default's and every current falls with it. The Makefile holds these codes as TRIMMED.
 
 ### Range and sigma
 
-`make offset JOBS="-j 2"` ran benches/offset.sp with 200 mismatch samples and benches/offset_range.sp at nominal process, first at the default trim (runs build/offset and build/offset_range) and then at each corner's trimmed code (build/offset_trimmed/CORNER and build/offset_range_trimmed/CORNER, one `signoff sim ... --corner CORNER --at trim=N` call for each corner). The sigma comes from the OTA schematics with nb_bias's schematic, the range from the extracted core. At tt and fast_hot the trimmed code is the default, and the trimmed runs gave the same figures to the last digit.
+`make offset JOBS='-j 2'` ran benches/offset.sp with 200 mismatch samples and benches/offset_range.sp at nominal process, first at the default trim (runs build/offset and build/offset_range) and then at each corner's trimmed code (build/offset_trimmed/CORNER and build/offset_range_trimmed/CORNER, one `signoff sim ... --corner CORNER --at trim=N` call for each corner). The sigma comes from the OTA schematics with nb_bias's schematic, the range from the extracted core. At tt and fast_hot the trimmed code is the default, and the trimmed runs gave the same figures to the last digit.
 
 | Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma | Degeneration drop (V) |
 |---|---|---|---|---|---|---|
-| tt | 9, default and trimmed | 625 | 600 | 103 | 5.8 | 0.173 to 0.189 |
-| slow_cold | 9, default | 650 | 675 | 124 | 5.2 | 0.146 to 0.164 |
-| slow_cold | 1, trimmed | 450 | 425 | 103 | 4.1 | 0.091 to 0.104 |
-| fast_hot | 9, default and trimmed | 525 | 475 | 88.6 | 5.4 | 0.190 to 0.206 |
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma | Degeneration drop (V) | Range over sigma with l=150 |
+|---|---|---|---|---|---|---|---|
+| tt | 9, default and trimmed | 625 | 600 | 107 | 5.6 | 0.152 to 0.167 | 5.8 |
+| slow_cold | 9, default | 675 | 675 | 130 | 5.2 | 0.129 to 0.144 | 5.2 |
+| slow_cold | 1, trimmed | 450 | 425 | 108 | 3.9 to 4.2, 4.1 at 5 nA steps | 0.080 to 0.091 | 4.1 |
+| fast_hot | 9, default and trimmed | 525 | 475 | 92.1 | 5.2 | 0.168 to 0.182 | 5.4 |
 
-The range over sigma takes the smaller direction. The range search steps 25 nA, so the slow_cold part at TRIM 1 loses 0.5 dB between 425 nA and 450 nA sinking, and its margin lies between 4.1 and 4.4 sigma. It meets the budget of 4 sigma, a little above the hand estimate of the Process trim section (3.6 to 3.9 sigma) and well below the 5.2 sigma of the default. Trimming from 9 to 1 cuts the range by 0.65 and the sigma only by 0.83, because the degeneration drop of the OTA mirrors falls with the current (from about 0.155 V to 0.097 V at slow_cold) while their threshold mismatch stays.
+The range over sigma takes the smaller direction. The range search steps 25 nA, so the slow_cold part at TRIM 1 loses 0.5 dB between 425 nA and 450 nA sinking, which is 3.9 to 4.2 sigma. A development copy of benches/offset_range.sp that steps 5 nA from 400 nA (`signoff sim` of that copy at slow_cold with `--at trim=1`, run build/degeneration/range_fine/slow_cold_trim1, not a project bench) found 445 nA sinking and 455 nA sourcing, so the margin there is 445/108 = 4.1 sigma. It meets the budget of 4 sigma with little to spare, and a sigma from 200 samples is itself uncertain by about 5%. With l=150 the same part had 425 nA to 450 nA against 103 nA. Trimming from 9 to 1 cuts the range by 0.65 and the sigma only by 0.83, because the degeneration drop of the OTA mirrors falls with the current (from about 0.136 V to 0.086 V at slow_cold) while their threshold mismatch stays. The shorter degeneration raises every sigma by 3% to 5%.
 
-For the datasheet, `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --at trim=0,15 -j 2 --out build/code0/offset_tt_trims` and `signoff sim signoff/biquad.toml offset_range --corner tt --at trim=0,15 -j 2 --out build/code0/offset_range_tt_trims` give both ends of the trim at tt. No corner's part takes them there.
+For the datasheet, `signoff sim signoff/biquad.toml offset --corner tt --samples 200 --at trim=0,15 -j 2 --out build/code0/offset_tt_trims` and `signoff sim signoff/biquad.toml offset_range --corner tt --at trim=0,15 -j 2 --out build/code0/offset_range_tt_trims` give both ends of the trim at tt with l=150. No corner's part takes them there. TRIM 0 with l=132 is in the section Fixes, and TRIM 15 was not run again.
 
 | Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
 |---|---|---|---|---|---|
-| tt | 0 | 375 | 375 | 84.4 | 4.4 |
-| tt | 15 | 925 | 925 | 125 | 7.4 |
+| tt | 0, l=150 | 375 | 375 | 84.4 | 4.4 |
+| tt | 15, l=150 | 925 | 925 | 125 | 7.4 |
 
-The sigma at the default trim is 6% to 8% below the figures of the second repair (110, 134 and 93.6 nA), which were taken before the bias gained its trim chain and the lines of the power-down. The cause of that difference was not isolated.
+With l=150 the sigma at the default trim was 6% to 8% below the figures of the second repair (110, 134 and 93.6 nA), which were taken before the bias gained its trim chain and the lines of the power-down. The cause of that difference was not isolated.
 
 ### Low-pass gain in 200 samples
 
@@ -183,11 +187,25 @@ lp_dc_gain_db from the dcgain bench at code 0, 200 mismatch samples each, on the
 | slow_cold | 1, trimmed | -0.400 | +0.192 | 0.096 | none |
 | fast_hot | 9, default and trimmed | -0.289 | +0.129 | 0.070 | none |
 
-The same sample (59) is the lowest in every run. The spread grows by about a quarter at the trimmed slow_cold part and at TRIM 0 at tt, where the offset current takes a larger share of Gm3's smaller range, but every sample stays well inside the limit. At the default the extremes differ by up to 0.06 dB from those of the second repair, which came before the bias gained its trim chain.
+These are the figures with l=150. With l=132, `make dcgain-corners JOBS='-j 2'` ran again (build/dcgain_corners and build/dcgain_trimmed/slow_cold). Each of its runs also gives row lp_dc_gain_trim0, which carries TRIM 0 with it, so slow_cold and fast_hot at TRIM 0 came from the same call. `signoff sim signoff/biquad.toml dcgain --corner tt --samples 200 --at trim=0,9 -j 2 --out build/degeneration/dcgain_tt_trim0` gave tt. The sigma is the standard deviation of the 200 samples.
+
+| Corner | TRIM | Lowest (dB) | Highest (dB) | sigma (dB) | Samples outside -1 dB to 1 dB |
+|---|---|---|---|---|---|
+| tt | 9, default and trimmed | -0.270 | +0.146 | 0.076 | none |
+| tt | 0 | -0.330 | +0.206 | 0.100 | none |
+| slow_cold | 9, default | -0.304 | +0.160 | 0.083 | none |
+| slow_cold | 1, trimmed | -0.359 | +0.217 | 0.109 | none |
+| slow_cold | 0 | -0.366 | +0.223 | 0.112 | none |
+| fast_hot | 9, default and trimmed | -0.265 | +0.148 | 0.076 | none |
+| fast_hot | 0 | -0.329 | +0.202 | 0.097 | none |
+
+Every sample of every run lies inside the limit, the lowest -0.366 dB at slow_cold and TRIM 0. Sample 140 is the lowest in every run with l=132. Against l=150 the sigma grows by 9% to 10% at the default, 12% at TRIM 0 at tt and 14% at the trimmed slow_cold part, while the lowest sample there moved from -0.400 dB to -0.359 dB.
+
+With l=150 the same sample (59) was the lowest in every run. The spread grows by about a quarter at the trimmed slow_cold part and at TRIM 0 at tt, where the offset current takes a larger share of Gm3's smaller range, but every sample stays well inside the limit. At the default the extremes differ by up to 0.06 dB from those of the second repair, which came before the bias gained its trim chain.
 
 ### Usable input at code 0
 
-The usable input at code c is 5 + c unit tails less 3 sigma of the DC current at V0 (doc/notes/linearity.md). Gm3's tail at code 0 comes from `signoff sim build/code0/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0 --at steps=0 --at trim=0,1,9,15 -j 2 --out build/code0/linearity/tails`, where build/code0/linearity/biquad.toml is signoff/biquad.toml with the linearity bench added, as `make linearity` writes it. The sigma is the one of the tables above.
+The figures of this section were taken with l=150 and were not run again with l=132, whose sigma is 3% to 5% higher at the default and the trimmed codes (section Range and sigma). The usable input at code c is 5 + c unit tails less 3 sigma of the DC current at V0 (doc/notes/linearity.md). Gm3's tail at code 0 comes from `signoff sim build/code0/linearity/biquad.toml linearity --corner tt,slow_cold,fast_hot --at code=0 --at steps=0 --at trim=0,1,9,15 -j 2 --out build/code0/linearity/tails`, where build/code0/linearity/biquad.toml is signoff/biquad.toml with the linearity bench added, as `make linearity` writes it. The sigma is the one of the tables above.
 
 | Corner | TRIM | Gm3's tail (nA) | 3 sigma (nA) | Usable input (nA) |
 |---|---|---|---|---|
@@ -213,12 +231,13 @@ The low-pass output held in all four runs, and its DC output followed the forced
 
 ### Fixes
 
-Every corner's trimmed part meets the code-0 budget: 4.1 sigma or more of range and no sample of 200 outside -1 dB to 1 dB, and lp_dc_gain_trim0 holds at TRIM 0 at tt. Neither fix that the Process trim section names (longer mirror degeneration, or the trim moved to switched MIM units of C2 and C3) was therefore tried, and no cell changed. The slow_cold part at TRIM 1 is the one with least room (range between 4.1 and 4.4 sigma, lowest sample -0.40 dB). No corner's part takes TRIM 0, but a part between the corners might. `signoff sim signoff/biquad.toml offset --corner slow_cold,fast_hot --samples 200 --at trim=0 -j 2 --out build/code0/offset_trim0` and `signoff sim signoff/biquad.toml offset_range --corner slow_cold,fast_hot --at trim=0 -j 2 --out build/code0/offset_range_trim0` give the range there.
+With l=150 every corner's trimmed part met the code-0 budget, and no cell changed for it. The degeneration was then shortened to l=132 for bp_f0_drift_trim (doc/notes/trim.md), which costs part of that margin, and the runs below judge it again at the lowest current of the trim. No corner's part takes TRIM 0, but a part between the corners might. `signoff sim signoff/biquad.toml offset --corner tt,slow_cold,fast_hot --samples 200 --at trim=0 -j 2 --out build/degeneration/offset_trim0` and `signoff sim signoff/biquad.toml offset_range --corner tt,slow_cold,fast_hot --at trim=0 -j 2 --out build/degeneration/offset_range_trim0` give the range there. Where the 25 nA step left the margin near 4, the development copy of benches/offset_range.sp with 5 nA steps from 250 nA (run build/degeneration/range_fine/trim0) gives the finer range.
 
-| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | sigma (nA) | Range over sigma |
-|---|---|---|---|---|---|
-| tt | 0 | 375 | 375 | 84.4 | 4.4 |
-| slow_cold | 0 | 425 | 425 | 101 | 4.2 |
-| fast_hot | 0 | 325 | 300 | 73.3 | 4.1 |
+| Corner | TRIM | Range, sourcing (nA) | Range, sinking (nA) | Range at 5 nA steps, sourcing and sinking (nA) | sigma (nA) | Range over sigma | With l=150 |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 375 | 375 | 395, 375 | 88.3 | 4.2 | 4.4 |
+| slow_cold | 0 | 425 | 425 | 435, 430 | 106 | 4.1 | 4.2 |
+| fast_hot | 0 | 325 | 300 | 330, 310 | 76.4 | 4.1 | 4.1 |
+| slow_cold | 1, trimmed | 450 | 425 | 455, 445 | 108 | 4.1 | 4.1 to 4.4 |
 
-Even the lowest current of the trim keeps 4 sigma at every corner, with fast_hot at TRIM 0 the least (4.1 to 4.4 sigma within the 25 nA step). The 200-sample dcgain run was made at TRIM 0 only at tt.
+The lowest current of the trim keeps 4.06 sigma at slow_cold and fast_hot, and the trimmed slow_cold part 4.12 sigma, so the code-0 budget is met at every trimmed code and at TRIM 0 with about 0.1 sigma to spare. No sample of the 200-sample dcgain runs lies outside -1 dB to 1 dB at any corner's default, trimmed code or TRIM 0. A longer degeneration would buy back code-0 margin at the cost of the drift at the top of the trim (attempts of doc/notes/trim.md), and the trim moved to switched MIM units of C2 and C3 remains the fix that keeps both.
