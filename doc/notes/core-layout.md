@@ -55,4 +55,4 @@ The first l=8 run read f0 of 237 kHz, because the script placed the resistor's c
 
 **Bias in the core bench.** With nb_bias listed as a schematic cell of signoff/core.toml, signoff judged core_function "met on the schematic" and failed it, since an analog configuration holds every listed cell to a layout. The bias stays schematic in the product, so core.sp now includes cells/nb_bias.spice as part of the bench, which still gives the core the product's current at each corner. signoff notes the bias devices as kit devices outside the layout.
 
-**Shorter degeneration segments.** With the OTA mirror degeneration shortened from three segments of 50 um to three of 44 um (doc/notes/trim.md), `make layout` stopped in nb_core.tcl's wire check with "metal2 of VDD at (80.905 116.6 81.405 170.89) meets IIN at (80.75 54.21 81.25 132.6)". layout/nb_ota.tcl set each OTA's width from the segment length alone, and the row of ten cascode bias tails, 55.82 um with its margins, then stood 6 um beyond the cell's right edge. The OTAs' outlines and pins moved, and Gm1's gutter ran into Gm0's. The width is now the larger of the resistor block and the tail row, with the resistor centred as before, so the OTAs keep the outline and the pins of the 50 um segments and nb_core.tcl needs no change. `signoff run signoff/core.toml` then ended with SIGNOFF PASS at the same area.
+**Shorter degeneration segments.** With the OTA mirror degeneration shortened from three segments of 50 um to three of 44 um (doc/notes/trim.md), `make layout` stopped in nb_core.tcl's wire check with "metal2 of VDD at (80.905 116.6 81.405 170.89) meets IIN at (80.75 54.21 81.25 132.6)". layout/nb_ota.tcl set each OTA's width from the segment length alone, and the row of ten cascode bias tails, 55.82 um with its margins, then stood 6 um beyond the cell's right edge. The OTAs' outlines and pins moved, and a VDD gutter of the upper row met the IIN escape. The width is now the larger of the resistor block and the tail row, with the resistor centred as before, so the OTAs keep the outline and the pins of the 50 um segments and nb_core.tcl needs no change. `signoff run signoff/core.toml` then ended with SIGNOFF PASS at the same area.
