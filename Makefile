@@ -9,7 +9,9 @@ sim:
 	signoff sim signoff/biquad.toml tran --corner tt
 	signoff sim signoff/biquad.toml power --corner tt
 
-check: layout generated test noise supply signoff
+# The tests, the noise estimate and the supply rejection run beside the filter's sign-off.
+check: layout generated
+	$(MAKE) --no-print-directory signoff BESIDE="test noise supply"
 
 # Magic draws each block from the kit's generators, and the GDS stays under build/.
 LAYOUT_CELLS := nb_core nb_bias nb_decode nb_top
@@ -45,7 +47,7 @@ test: model-test linearity-test datasheet-test
 
 # The noise estimate gates nothing, so no row makes signoff run it.
 noise:
-	@for corner in tt slow_cold fast_hot; do signoff sim signoff/biquad.toml noise --corner $$corner --out build/noise/$$corner || exit 1; done
+	signoff sim signoff/biquad.toml noise --corner tt,slow_cold,fast_hot -j 2 --out build/noise
 
 # Supply rejection is a datasheet figure, and no row makes signoff run it.
 supply:
@@ -96,11 +98,14 @@ crossings:
 model-records:
 	signoff sim signoff/biquad.toml model_records --corner tt,slow_cold,fast_hot -j 3 --out build/model_records
 
-# The filter's run takes most of the time, so the small configurations run beside it on two of the cores.
+# The filter's run takes most of the time, so the small configurations, and the targets in BESIDE, run beside it
+# on two of the cores.
+BESIDE :=
 signoff:
 	@mkdir -p build
 	@{ signoff run signoff/biquad.toml -j 6 > build/signoff-biquad.log 2>&1; echo $$? > build/signoff-biquad.status; } & \
 	status=0; \
+	$(if $(BESIDE),$(MAKE) --no-print-directory $(BESIDE) || status=1;) \
 	for config in $(filter-out signoff/biquad.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config -j 2 || status=1; \
 	done; \

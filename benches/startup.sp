@@ -18,7 +18,8 @@ Iin reference input_source dc 0
 .control
 set num_threads=1
 save vib#branch
-tran 20n 150u
+* A 100 ns step reads the settling time to 0.1 us against its 100 us limit, and runs five times faster than 20 ns.
+tran 100n 150u
 let bias = vib#branch
 let final = bias[length(bias) - 1]
 meas tran ib_before_end find bias at=135u
