@@ -4,7 +4,7 @@ nerve-biquad is a current-mode OTA-C biquad for SKY130 (sky130A). One input curr
 
 A power-down pin, PD, turns the bias and every transconductor off and ties the input to VCM, for a channel that is duty-cycled. A 4-bit process trim, TRIM0 to TRIM3, sets the bias resistor once for each part at 27 C, so that f0 at code 15 comes back to 100 kHz at any process corner.
 
-Four transconductors set the response. Gm0 is an active resistor at the input node V0, Gm1 is the summer, and Gm2 with C2 and Gm3 with C3 are the two integrators. Gm2 and Gm3 each have 20 pair units. Five are always on and the code switches groups of 1, 2, 4 and 8, so f0 is (5 + code)/20 of its code-15 value. The core is drawn in Magic, and every figure below marked "extracted core" simulates the netlist that Magic extracted from it. The bias and the code decode are schematics.
+Four transconductors set the response. Gm0 is an active resistor at the input node V0, Gm1 is the summer, and Gm2 with C2 and Gm3 with C3 are the two integrators. Gm2 and Gm3 each have 20 pair units. Five are always on and the code switches groups of 1, 2, 4 and 8, so f0 is (5 + code)/20 of its code-15 value. The core, the bias and the code decode are drawn in Magic and joined into one macro, and every figure below marked "extracted" simulates the netlists that Magic extracted from them. Figures from runs made before the bias and the decode were drawn say "extracted core" and name their run.
 
 ```
            Gm2 and Gm3 inverted copies
@@ -47,30 +47,30 @@ In power-down the input current returns into VCM through the input clamp, so a s
 
 The three simulated corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and low capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). In the tables below typical is the tt value, and minimum and maximum are taken over the three corners.
 
-The tables and plots of the extracted core were rerun in a clone of commit 279f3d8 on 2026-12-24, where `make datasheet-data` took 11 min 54 s and `make linearity` 7 min 19 s on 8 cores. Every figure below that comes from those two targets matched that run, and `make datasheet-plots` drew the same three plot files from it, byte for byte. The noise figures come from `make noise` in the CI run of commit 4992ba0, and the figures of other runs name them where they stand.
+The tables and plots of `make datasheet-data` come from its run on commit 1406c86, with the core, the bias and the decode drawn and extracted, and `make datasheet-plots` drew the plots from that data. The linearity tables come from `make linearity` on the same commit. The figures of other runs name them where they stand.
 
 ## Centre frequency against code
 
-f0 is the geometric mean of the band-pass -3 dB edges, on the extracted core, from `make datasheet-data` (`signoff sim build/datasheet/biquad.toml codes --corner tt,slow_cold,fast_hot`). The specification sets the span and monotonicity at tt only. At slow_cold the constant-gm current is highest and the MIM capacitance lowest, so f0 sits about 30% above tt at every code.
+f0 is the geometric mean of the band-pass -3 dB edges, on the extracted blocks, from `make datasheet-data` (`signoff sim build/datasheet/biquad.toml codes --corner tt,slow_cold,fast_hot`). The specification sets the span and monotonicity at tt only. At slow_cold the constant-gm current is highest and the MIM capacitance lowest, so f0 sits about 30% above tt at every code.
 
 | Code | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) |
 |---|---|---|---|
-| 0 | 25.93 | 33.92 | 24.86 |
-| 1 | 30.91 | 40.41 | 29.85 |
-| 2 | 35.90 | 46.90 | 34.84 |
-| 3 | 40.88 | 53.39 | 39.84 |
-| 4 | 45.87 | 59.88 | 44.84 |
-| 5 | 50.85 | 66.38 | 49.86 |
-| 6 | 55.84 | 72.87 | 54.88 |
-| 7 | 60.83 | 79.37 | 59.92 |
-| 8 | 65.83 | 85.87 | 64.96 |
-| 9 | 70.82 | 92.38 | 70.01 |
-| 10 | 75.82 | 98.88 | 75.08 |
-| 11 | 80.83 | 105.39 | 80.16 |
-| 12 | 85.84 | 111.91 | 85.25 |
-| 13 | 90.86 | 118.43 | 90.35 |
-| 14 | 95.88 | 124.95 | 95.48 |
-| 15 | 100.91 | 131.48 | 100.61 |
+| 0 | 26.04 | 34.02 | 24.72 |
+| 1 | 31.03 | 40.51 | 29.69 |
+| 2 | 36.02 | 47.00 | 34.67 |
+| 3 | 41.01 | 53.49 | 39.65 |
+| 4 | 46.00 | 59.98 | 44.64 |
+| 5 | 50.99 | 66.47 | 49.64 |
+| 6 | 55.97 | 72.95 | 54.65 |
+| 7 | 60.96 | 79.44 | 59.66 |
+| 8 | 65.95 | 85.93 | 64.69 |
+| 9 | 70.94 | 92.42 | 69.71 |
+| 10 | 75.92 | 98.90 | 74.75 |
+| 11 | 80.91 | 105.39 | 79.80 |
+| 12 | 85.90 | 111.88 | 84.85 |
+| 13 | 90.89 | 118.37 | 89.91 |
+| 14 | 95.89 | 124.86 | 94.99 |
+| 15 | 100.89 | 131.35 | 100.07 |
 
 The plots of this datasheet are drawn by doc/plots.py (`make datasheet-plots`) from the data of `make datasheet-data`.
 
@@ -78,28 +78,28 @@ The plots of this datasheet are drawn by doc/plots.py (`make datasheet-plots`) f
 
 ## Process trim
 
-TRIM0 to TRIM3 set the bias resistor once for each part, at test or by the system's own calibration, so that f0 at code 15 comes back to 100 kHz at any process corner. The calibration temperature is 27 C. The part is set at code 15 to the TRIM code whose band-pass f0 is nearest 100 kHz, and the code does not follow temperature afterwards. A higher TRIM removes segments from the resistor and raises f0. The default code is 9, the code nearest 100 kHz at tt. The figures of the other sections come from runs made before the trim was added, when the resistor was one chain of 84.6 kOhm, the value that TRIM 9 gives at tt.
+TRIM0 to TRIM3 set the bias resistor once for each part, at test or by the system's own calibration, so that f0 at code 15 comes back to 100 kHz at any process corner. The calibration temperature is 27 C. The part is set at code 15 to the TRIM code whose band-pass f0 is nearest 100 kHz, and the code does not follow temperature afterwards. A higher TRIM removes segments from the resistor and raises f0. The default code is 9, the code nearest 100 kHz at tt.
 
-f0 at code 15 against TRIM at tt comes from the extracted core, from the trim step of `make datasheet-data` (`signoff sim build/datasheet/biquad.toml -j 2 trim --corner tt,slow_cold,fast_hot --out build/datasheet/trim`), which was run on its own after `make datasheet-config` at commit b830ae2, with its plot drawn by doc/plots.py from that data. One run steps all 16 codes, so mismatch would stay that of one part.
+f0 at code 15 against TRIM at tt comes from the extracted blocks, from the trim step of `make datasheet-data` (`signoff sim build/datasheet/biquad.toml -j 8 trim --corner tt,slow_cold,fast_hot --out build/datasheet/trim`), with its plot drawn by doc/plots.py from that data. One run steps all 16 codes, so mismatch would stay that of one part.
 
 | TRIM | f0 at code 15, tt (kHz) | Step from the code below (%) |
 |---|---|---|
-| 0 | 75.18 |  |
-| 1 | 77.30 | 2.82 |
-| 2 | 79.58 | 2.94 |
-| 3 | 81.98 | 3.02 |
-| 4 | 84.60 | 3.19 |
-| 5 | 87.35 | 3.25 |
-| 6 | 90.33 | 3.41 |
-| 7 | 93.51 | 3.52 |
-| 8 | 97.04 | 3.78 |
-| 9 | 100.78 | 3.85 |
-| 10 | 104.87 | 4.07 |
-| 11 | 109.31 | 4.23 |
-| 12 | 114.28 | 4.54 |
-| 13 | 119.65 | 4.70 |
-| 14 | 125.65 | 5.01 |
-| 15 | 132.21 | 5.22 |
+| 0 | 75.23 |  |
+| 1 | 77.36 | 2.82 |
+| 2 | 79.64 | 2.95 |
+| 3 | 82.04 | 3.02 |
+| 4 | 84.66 | 3.19 |
+| 5 | 87.42 | 3.26 |
+| 6 | 90.41 | 3.42 |
+| 7 | 93.60 | 3.53 |
+| 8 | 97.14 | 3.78 |
+| 9 | 100.89 | 3.86 |
+| 10 | 105.00 | 4.08 |
+| 11 | 109.46 | 4.25 |
+| 12 | 114.45 | 4.56 |
+| 13 | 119.87 | 4.74 |
+| 14 | 125.95 | 5.07 |
+| 15 | 132.67 | 5.33 |
 
 ![f0 against TRIM](plots/f0_trim.png)
 
@@ -107,48 +107,48 @@ The same run picks the code nearest 100 kHz at each corner's own temperature.
 
 | Corner | Chosen TRIM | f0 at code 15 (kHz) | Residual (%) |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 9 | 100.78 | 0.78 |
-| slow_cold (ss, 1.6 V, -40 C, low R and C) | 1 | 99.77 | 0.23 |
-| fast_hot (ff, 2.0 V, 85 C, high R, low C) | 9 | 100.60 | 0.60 |
+| tt (1.8 V, 27 C) | 9 | 100.89 | 0.89 |
+| slow_cold (ss, 1.6 V, -40 C, low R and C) | 1 | 99.89 | 0.11 |
+| fast_hot (ff, 2.0 V, 85 C, high R, low C) | 9 | 100.07 | 0.07 |
 
-A step moves f0 by 2.8% to 5.4% at the three corners, so the residual after trimming is at most about 2.7%. With 40 mismatch samples at slow_cold and at fast_hot, every sample found a code within 100 kHz ±5%, with a residual of at most 1.95% (`make trim-mismatch`, doc/notes/trim.md). The drift of f0 from -40 C to 85 C stays within 15% at TRIM 0 and TRIM 15 at every corner but one. At ss, 1.6 V with low resistance and TRIM 15, f0 falls 17.1% at 85 C, because the lowest resistor gives 2.7 uA of bias current, more than the core's headroom at 1.6 V allows. A part at that corner trims to a low code and never uses TRIM 15 (doc/notes/trim.md).
+A step moves f0 by 2.8% to 5.5% at the three corners, so the residual after trimming is at most about 2.7%. With 40 mismatch samples at slow_cold and at fast_hot, every sample found a code within 100 kHz ±5%, with a residual of at most 1.95% (`make trim-mismatch` with the mirror degeneration of l=150, not repeated with l=132, doc/notes/trim.md). The drift of f0 from -40 C to 85 C stays within 15% at TRIM 0 and TRIM 15 at every corner, 11.06% at worst at ss, 1.6 V with low resistance and TRIM 15, where the lowest resistor gives 2.7 uA of bias current. A part at that corner trims to a low code and never uses TRIM 15 (bp_f0_drift_trim, doc/notes/trim.md).
 
 ## Responses and temperature
 
-The five responses at code 0 and code 15 come from the extracted core at tt (`signoff sim build/datasheet/biquad.toml responses --corner tt`). The magnitudes are against IIN. ILP and IHP are inverted, so their phase starts at 180 degrees.
+The five responses at code 0 and code 15 come from the extracted blocks at tt (`signoff sim build/datasheet/biquad.toml responses --corner tt`). The magnitudes are against IIN. ILP and IHP are inverted, so their phase starts at 180 degrees.
 
 ![five responses](plots/responses.png)
 
-f0 at code 15 against temperature comes from the extracted core at tt, once with the constant-gm bias of nb_bias and once from a fixed bench current into IB equal to the bias output at 27 C (`signoff sim build/datasheet/biquad.toml temperature temperature_fixed --corner tt`). The constant-gm bias moves f0 by +4.8% to -4.4% over -40 C to 85 C, against +16.1% to -9.5% from the fixed current.
+f0 at code 15 against temperature comes from the extracted blocks at tt, once with the constant-gm bias of nb_bias and once from a fixed bench current into IB equal to the bias output at 27 C (`signoff sim build/datasheet/biquad.toml temperature temperature_fixed --corner tt`). The constant-gm bias moves f0 by +4.8% to -4.6% over -40 C to 85 C, against +16.2% to -9.8% from the fixed current.
 
 ![f0 against temperature](plots/drift.png)
 
 ## Electrical characteristics
 
-Code 15 unless stated. The source column says whether a figure comes from the extracted core or the schematic. The runs are `make datasheet-data` (its commands are in doc/datasheet.mk) and `make noise`, except where a row names another.
+Code 15 unless stated. "Extracted" marks a figure from the extracted core, bias and decode together, and "extracted core" one from the extracted core with the schematic bias and decode. The runs are `make datasheet-data` on commit 1406c86 (its commands are in doc/datasheet.mk, with `-j 8`), which took 12 min 35 s on 8 cores, except where a row names another.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| f0 drift, -40 C to 85 C against 27 C | 4.70 | 4.83 | 5.20 | % | extracted core, drift bench |
-| Band-pass Q | 1.024 | 1.024 | 1.036 | | extracted core, ac bench |
-| Low-pass gain at f0/10, error against the ideal biquad | -0.014 | -0.013 | -0.012 | dB | extracted core, ac bench |
-| High-pass gain at 10 f0, error against the ideal biquad | 0.263 | 0.263 | 0.335 | dB | extracted core, ac bench |
-| Band-pass gain at f0 | 0.314 | 0.314 | 0.440 | dB | extracted core, ac bench |
-| Band-stop gain at f0/10, error against the ideal biquad | -0.019 | -0.017 | -0.017 | dB | extracted core, ac bench |
-| All-pass gain at f0 | 0.398 | 0.398 | 0.616 | dB | extracted core, ac bench |
-| Worst magnitude error of the five outputs, f0/10 to 10 f0 | 0.475 | 0.475 | 0.616 | dB | extracted core, ac bench |
-| Worst phase error of the five outputs, f0/2 to 2 f0 | 4.72 | 4.72 | 6.38 | deg | extracted core, ac bench |
-| Low-pass DC gain at code 0, 200 mismatch samples | -0.26 | | 0.17 | dB | extracted core, dcgain bench |
-| Low-pass THD, 0.3 uA peak at f0/5 | -63.35 | -63.12 | -60.52 | dBc | extracted core, tran bench |
-| Supply power | 73.8 | 77.8 | 78.2 | uW | extracted core, power bench |
-| Bias current IB | 0.881 | 0.996 | 1.089 | uA | extracted core, startup bench |
-| Bias start-up after a 10 us supply ramp | 9.81 | 10.51 | 11.37 | us | extracted core, startup bench |
-| Gm0 loop phase margin | 51.95 | 54.20 | 55.60 | deg | extracted core, loop bench |
-| Low-pass output noise, 1 kHz to 1 MHz | 2.15 | 2.51 | 2.95 | nA rms | extracted core, noise bench, estimate |
-| Low-pass output noise density at 10 kHz | 5.31 | 5.91 | 6.46 | pA/sqrt(Hz) | extracted core, noise bench, estimate |
-| Low-pass output noise density at 100 kHz | 3.54 | 4.14 | 4.91 | pA/sqrt(Hz) | extracted core, noise bench, estimate |
+| f0 drift, -40 C to 85 C against 27 C | 4.69 | 4.79 | 5.46 | % | extracted, drift bench |
+| Band-pass Q | 1.022 | 1.022 | 1.035 |  | extracted, ac bench |
+| Low-pass gain at f0/10, error against the ideal biquad | -0.014 | -0.013 | -0.012 | dB | extracted, ac bench |
+| High-pass gain at 10 f0, error against the ideal biquad | 0.247 | 0.247 | 0.314 | dB | extracted, ac bench |
+| Band-pass gain at f0 | 0.297 | 0.297 | 0.429 | dB | extracted, ac bench |
+| Band-stop gain at f0/10, error against the ideal biquad | -0.018 | -0.017 | -0.017 | dB | extracted, ac bench |
+| All-pass gain at f0 | 0.363 | 0.363 | 0.593 | dB | extracted, ac bench |
+| Worst magnitude error of the five outputs, f0/10 to 10 f0 | 0.475 | 0.475 | 0.593 | dB | extracted, ac bench |
+| Worst phase error of the five outputs, f0/2 to 2 f0 | 4.35 | 4.35 | 6.07 | deg | extracted, ac bench |
+| Low-pass DC gain at code 0, 200 mismatch samples | -0.30 | | 0.16 | dB | extracted core, dcgain bench |
+| Low-pass THD, 0.3 uA peak at f0/5 | -63.36 | -63.09 | -60.69 | dBc | extracted, tran bench |
+| Supply power | 73.3 | 77.6 | 78.2 | uW | extracted, power bench |
+| Bias current IB | 0.880 | 0.993 | 1.083 | uA | extracted, startup bench |
+| Bias start-up after a 10 us supply ramp | 8.97 | 9.66 | 10.70 | us | extracted, startup bench |
+| Gm0 loop phase margin | 53.48 | 55.93 | 57.21 | deg | extracted, loop bench |
+| Low-pass output noise, 1 kHz to 1 MHz | 2.16 | 2.52 | 2.96 | nA rms | extracted, noise bench, estimate |
+| Low-pass output noise density at 10 kHz | 5.32 | 5.92 | 6.48 | pA/sqrt(Hz) | extracted, noise bench, estimate |
+| Low-pass output noise density at 100 kHz | 3.55 | 4.16 | 4.92 | pA/sqrt(Hz) | extracted, noise bench, estimate |
 
-The low-pass DC gain is the spread of 200 mismatch samples at each corner, each sample within -1 dB to 1 dB. At tt it is -0.24 dB to +0.16 dB (lp_dc_gain_200 in `signoff run signoff/biquad.toml`), at slow_cold -0.26 dB to +0.16 dB and at fast_hot -0.24 dB to +0.17 dB (`make dcgain-corners` in a clone of commit 279f3d8, doc/notes/offset-code0.md). The 40-sample runs of `make datasheet-data` give a mean of -0.04 dB at tt and mean ±3 sigma from -0.30 dB to +0.22 dB.
+The low-pass DC gain is the spread of 200 mismatch samples at each corner, each sample within -1 dB to 1 dB: -0.27 dB to +0.15 dB at tt, -0.30 dB to +0.16 dB at slow_cold and -0.27 dB to +0.15 dB at fast_hot, on the extracted core with the schematic bias and decode (`make dcgain-corners` and the dcgain bench with 200 samples at tt, with the mirror degeneration of l=132, doc/notes/offset-code0.md). The 40-sample runs of `make datasheet-data` give a mean of -0.07 dB at tt and mean ±3 sigma from -0.31 dB to +0.16 dB.
 
 The noise figures are estimates from .noise and gate nothing. ngspice has no noise in transient, and the noise bench reads the low-pass output as voltage over the nominal 10 kOhm load, so each figure includes that load's own thermal noise of 1.29 pA/sqrt(Hz) at 27 C (the ideal-filter case noise_ideal of the measurement tests). Without it, the filter's own integrated noise at tt is about 2.2 nA rms.
 
@@ -227,8 +227,56 @@ The model bench printed every figure of this table in `signoff run signoff/biqua
 
 The model has the pins PD and TRIM0 to TRIM3 of nb_top. With PD high every output carries zero current and every state holds, and the model goes on from those states when PD falls. TRIM scales Gm2 and Gm3 by the ratios of IB and of a pair device's gm that a simulation of nb_bias gives at the corner against the default trim. At code 15 and tt the model reads 74.4 kHz at TRIM 0 and 133.7 kHz at TRIM 15, against 75.2 kHz and 132.2 kHz for the extracted core, so it is 1.1% off at either end of the trim (runs named in doc/notes/model.md).
 
-## Area
+## Input pin
 
-`signoff run signoff/core.toml` on commit 4b06273 reports nb_core.area_um2 = 98,872 um² for the drawn core: the four transconductors, both capacitors with their series resistors, the tail reference diode and the input clamp of power-down. The bias (nb_bias) and the code decode (nb_decode) are not drawn and are not in that figure.
+IIN is the node V0 itself, where Gm0 closes its active-resistor loop, so whatever the chip adds at the pin adds to V0's own 166 fF and lowers the V0 pole. The largest capacitance allowed on IIN, to ground, is 0.3 pF, and the largest coupling allowed from IIN into any output outside the macro is 0.1 fF, since 1 fF there moves the low-pass output at 10 f0 by about 0.4 dB. Inside the macro IIN couples 4.5 fF into IBS and 0.30 fF to 0.38 fF into each other output, all in the core, and the macro's own routes add none (doc/notes/macro-layout.md). The top bench, which signs off the drawn macro, loads IIN with 0.3 pF.
 
-![nb_core layout](../layout/nb_core.png)
+| Capacitance on IIN (pF) | Q, tt | Q, slow_cold | Q, fast_hot | Worst magnitude error of the five outputs (dB) |
+|---|---|---|---|---|
+| 0 | 1.022 | 1.031 | 1.035 | 0.60 |
+| 0.3 | 1.031 | 1.042 | 1.046 | 0.76 |
+| 0.6 | 1.041 | 1.053 | 1.058 | 0.93 |
+| 1.0 | 1.055 | 1.071 | 1.076 | 1.30 |
+| 1.4 | 1.072 | 1.092 | 1.097 | 2.44 |
+
+Run: `signoff sim signoff/top.toml top --corner tt,slow_cold,fast_hot --at cin=1e-18,0.3p,0.6p,1p,1.4p -j 2` on the extracted macro of commit 2614147, code 15, TRIM 9. The error is the largest over the three corners, against the ideal biquad at its own f0 and Q, and the 1 dB row of the drawn macro is kept with 0.24 dB to spare at 0.3 pF.
+
+## Layout
+
+The macro is drawn in Magic by layout/nb_top.tcl, which draws nb_core, nb_bias and nb_decode and places them as subcells. The bias and the decode lie under the MIM array, whose VSS bottom plate shields them from the integrator plates, and every pin lies on the edge on met3. `make layout` writes build/layout/nb_top.gds and the LEF abstract build/layout/nb_top.lef, in which the body apart from the pins is obstruction.
+
+| Cell | Width (um) | Height (um) | Area (um²) |
+|---|---|---|---|
+| nb_top | 483.27 | 214.38 | 103,602 |
+| nb_core | 476.77 | 207.38 | 98,872 |
+| nb_bias | 158.46 | 61.60 | 9,761 |
+| nb_decode | 47.02 | 8.50 | 400 |
+
+The areas are signoff's figures (CELL.area_um2) from `signoff run` of signoff/top.toml, core.toml, bias.toml and decode.toml on commit 2614147. The macro misses the 60,000 um² of its budget, because the core keeps its floorplan, and the bias and the decode add nothing to the core's bounding box (doc/notes/macro-layout.md).
+
+Pins, with x and y from the macro's lower-left corner, from `make pins` (layout/pins.py reads them from build/layout/nb_top.lef):
+
+| Pin | Side | Layer | x (um) | y (um) |
+|---|---|---|---|---|
+| VCM | left | met3 | 0.00 to 2.00 | 148.35 to 148.85 |
+| ILP | left | met3 | 0.00 to 2.00 | 124.35 to 124.85 |
+| IHP | left | met3 | 0.00 to 2.00 | 125.35 to 125.85 |
+| IBP | left | met3 | 0.00 to 2.00 | 126.35 to 126.85 |
+| IBS | left | met3 | 0.00 to 2.00 | 127.35 to 127.85 |
+| IAP | left | met3 | 0.00 to 2.00 | 128.35 to 128.85 |
+| VDD | left | met3 | 0.00 to 5.25 | 105.60 to 107.60 |
+| VSS | left and bottom | met3 | 0.00 to 2.75 | 0.00 to 2.00 |
+| IIN | bottom | met3 | 84.67 to 85.67 | 0.00 to 3.75 |
+| CODE0 | bottom | met3 | 425.05 to 426.05 | 0.00 to 2.00 |
+| CODE1 | bottom | met3 | 429.97 to 430.97 | 0.00 to 2.00 |
+| CODE2 | bottom | met3 | 434.89 to 435.89 | 0.00 to 2.00 |
+| CODE3 | bottom | met3 | 439.81 to 440.81 | 0.00 to 2.00 |
+| PD | bottom | met3 | 444.73 to 445.73 | 0.00 to 2.00 |
+| TRIM0 | bottom | met3 | 449.65 to 450.65 | 0.00 to 2.00 |
+| TRIM1 | bottom | met3 | 454.56 to 455.56 | 0.00 to 2.00 |
+| TRIM2 | bottom | met3 | 459.49 to 460.49 | 0.00 to 2.00 |
+| TRIM3 | bottom | met3 | 464.41 to 465.41 | 0.00 to 2.00 |
+
+IIN sits between two VSS shapes on the bottom edge, with a VSS rail along that edge from the VSS pin. The outputs each carry 1.3 fF to 10.2 fF of the macro's own route, which the benches add to the extracted blocks (benches/routes.spice).
+
+![nb_top layout](../layout/nb_top.png)
