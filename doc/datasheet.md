@@ -47,7 +47,7 @@ In power-down the input current returns into VCM through the input clamp, so a s
 
 The three simulated corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and low capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). In the tables below typical is the tt value, and minimum and maximum are taken over the three corners.
 
-The tables and plots of `make datasheet-data` come from its run on commit 1406c86, with the core, the bias and the decode drawn and extracted, and `make datasheet-plots` drew the plots from that data. The linearity tables come from `make linearity` on the same commit. The figures of other runs name them where they stand.
+The tables and plots of `make datasheet-data` come from its run on commit 1406c86, with the core, the bias and the decode drawn and extracted, and `make datasheet-plots` drew the plots from that data. The linearity tables come from `make linearity` on commit 279f3d8, on the extracted core with the mirror degeneration of l=150 and the schematic bias and decode, and were not rerun for the drawn bias and decode or l=132, whose offset sigma is 3% to 5% higher (doc/notes/offset-code0.md). The figures of other runs name them where they stand.
 
 ## Centre frequency against code
 
@@ -154,17 +154,17 @@ The noise figures are estimates from .noise and gate nothing. ngspice has no noi
 
 ## Power-down
 
-With PD high every tail, mirror and the bias are off, and a clamp ties IIN to VCM. On release the bias starts as it does after a supply ramp, and the integrators recover from whatever charge they kept. The figures come from the extracted core with the schematic bias and decode (`signoff sim signoff/biquad.toml standby wake --corner tt,slow_cold,fast_hot` on commit 61d2d82, doc/notes/power-down.md). The standby current is read from a transient with PD high from before the end of the supply ramp, once with the 0.3 uA tone driving IIN and once without, and the two agree to four digits. The wake time runs from PD falling until the band-pass amplitude at code 0, with a tone at f0, stays within 1 dB of its steady value.
+With PD high every tail, mirror and the bias are off, and a clamp ties IIN to VCM. On release the bias starts as it does after a supply ramp, and the integrators recover from whatever charge they kept. The figures come from the extracted blocks (`signoff run signoff/biquad.toml -j 6` on commit 1406c86, benches standby and wake, doc/notes/power-down.md). The standby current is read from a transient with PD high from before the end of the supply ramp, once with the 0.3 uA tone driving IIN and once without, and the two agree to four digits. The wake time runs from PD falling until the band-pass amplitude at code 0, with a tone at f0, stays within 1 dB of its steady value.
 
 | Parameter | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Supply current in power-down | 0.0046 | 0.0034 | 0.100 | 1 | uA |
-| V0 in power-down, 0.3 uA tone on IIN | 0.899 to 0.902 | 0.893 to 0.907 | 0.899 to 0.901 | 0.85 to 0.95 | V |
+| Supply current in power-down | 0.0046 | 0.0034 | 0.101 | 1 | uA |
+| V0 in power-down, 0.3 uA tone on IIN | 0.899 to 0.901 | 0.893 to 0.907 | 0.899 to 0.901 | 0.85 to 0.95 | V |
 | Largest output current in power-down (IAP) | 0.42 | 0.38 | 1.71 | 1 (budget) | nA |
-| Wake after a power-down held through the supply ramp | 115.9 | 44.4 | 100.6 | 200 | us |
-| Wake after a 5 us power-down pulse | 38.6 | 37.0 | 40.2 | 200 | us |
+| Wake after a power-down held through the supply ramp | 115.2 | 44.1 | 101.1 | 200 | us |
+| Wake after a 5 us power-down pulse | 38.4 | 36.7 | 40.5 | 200 | us |
 
-IBS (1.09 nA) and IAP (1.71 nA) exceed their 1 nA budget at fast_hot. The other outputs stay under 0.5 nA at every corner.
+IBS (1.10 nA) and IAP (1.71 nA) exceed their 1 nA budget at fast_hot. The other outputs stay under 0.5 nA at every corner.
 
 ## Supply rejection
 
@@ -215,17 +215,17 @@ These sigmas, taken after the bias gained its trim chain, lie 6% to 8% below the
 
 ## Real-number model
 
-model/nb_biquad.sv is a real-number SystemVerilog model of all five outputs. It integrates the state equations of the signal flow above, with each transconductor output as a table of its large-signal transfer, tail limit included, behind a first-order lag for its excess phase, and each integrator capacitor with its series resistor. The model bench takes every parameter from block simulations of the transconductors and from the extracted core's node admittances at the same corner (doc/notes/model.md). It is held to the extracted core's band-pass f0 within 3%.
+model/nb_biquad.sv is a real-number SystemVerilog model of all five outputs. It integrates the state equations of the signal flow above, with each transconductor output as a table of its large-signal transfer, tail limit included, behind a first-order lag for its excess phase, and each integrator capacitor with its series resistor. The model bench takes every parameter from block simulations of the transconductors and from the extracted core's node admittances at the same corner (doc/notes/model.md). It is held to the extracted band-pass f0 within 3%.
 
-| Corner | Model f0 (kHz) | Extracted core f0 (kHz) | Error (%) | Model Q | Extracted core Q |
+| Corner | Model f0 (kHz) | Extracted f0 (kHz) | Error (%) | Model Q | Extracted Q |
 |---|---|---|---|---|---|
-| tt | 100.47 | 100.78 | 0.30 | 1.012 | 1.024 |
-| slow_cold | 130.57 | 131.06 | 0.37 | 1.020 | 1.033 |
-| fast_hot | 100.09 | 100.60 | 0.51 | 1.020 | 1.037 |
+| tt | 100.61 | 100.89 | 0.28 | 1.011 | 1.022 |
+| slow_cold | 130.86 | 131.35 | 0.37 | 1.019 | 1.031 |
+| fast_hot | 99.55 | 100.07 | 0.52 | 1.019 | 1.035 |
 
-The model bench printed every figure of this table in `signoff run signoff/biquad.toml -j 8` on commit 4b06273, with the trim chain in the bias at its default code, and `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` runs it alone. The model's records over code, temperature and amplitude are in doc/notes/model.md, from `make model-records` in a clone of commit 73cd1b5. On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
+The model bench printed every figure of this table in `signoff run signoff/biquad.toml -j 6` on commit 1406c86, against the extracted blocks at the default trim, and `signoff sim signoff/biquad.toml model --corner tt,slow_cold,fast_hot` runs it alone. The model's records over code, temperature and amplitude are in doc/notes/model.md, from `make model-records` in a clone of commit 73cd1b5. On the model, the f0 drift from -40 C to 85 C grows from 4.7% at code 15 to 5.6% at code 0 at tt, and to 8.2% at code 0 at fast_hot. Its low-pass THD at 0.3 uA agrees with the extracted core within 0.1 dB at code 0 and reads about 1 dB lower at code 15.
 
-The model has the pins PD and TRIM0 to TRIM3 of nb_top. With PD high every output carries zero current and every state holds, and the model goes on from those states when PD falls. TRIM scales Gm2 and Gm3 by the ratios of IB and of a pair device's gm that a simulation of nb_bias gives at the corner against the default trim. At code 15 and tt the model reads 74.4 kHz at TRIM 0 and 133.7 kHz at TRIM 15, against 75.2 kHz and 132.2 kHz for the extracted core, so it is 1.1% off at either end of the trim (runs named in doc/notes/model.md).
+The model has the pins PD and TRIM0 to TRIM3 of nb_top. With PD high every output carries zero current and every state holds, and the model goes on from those states when PD falls. TRIM scales Gm2 and Gm3 by the ratios of IB and of a pair device's gm that a simulation of nb_bias gives at the corner against the default trim. At code 15 and tt the model read 74.4 kHz at TRIM 0 and 133.7 kHz at TRIM 15, against 75.2 kHz and 132.2 kHz for the extracted core, 1.1% off at either end of the trim, in runs with the mirror degeneration of l=150 (named in doc/notes/model.md). The extracted blocks with l=132 give 75.23 kHz and 132.67 kHz (`make datasheet-data` on commit 1406c86), and the model was not run again at the ends of the trim.
 
 ## Input pin
 
