@@ -68,47 +68,51 @@ Every pin lies on the macro's edge on met3: the outputs, VCM and the rails on th
 
 ## Results
 
-The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml -j 8` and `signoff run signoff/core.toml` on commit 4b06273, which took 11 min 53 s together on 8 cores, with each row's worst corner shown. Every locked row is judged at the default trim, TRIM 9. In every bench nb_core is the netlist that Magic extracted from build/layout/nb_core.gds, with capacitance only, and nb_bias and nb_decode are their schematics. signoff marks the biquad rows "met on the schematic" for that reason, since the bias and the decode are not drawn.
+The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml -j 6` on commit 1406c86, which took 12 min 18 s on 8 cores beside `make linearity`, and from `signoff run` of core.toml, bias.toml, decode.toml and top.toml on commit 910d1ea, with each row's worst corner shown. Every locked row is judged at the default trim, TRIM 9. In every bench nb_core, nb_bias and nb_decode are the netlists that Magic extracted from their drawn layouts, with capacitance only, joined through the schematic nb_top with the extracted loads of the macro's output routes, and no row is met on a schematic.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
-| bp_f0_drift (f0 at code 15, -40 C to 85 C against 27 C) | at most 15 % | 5.13 % (stretch 8 % met) | fast_hot |
-| bp_q (band-pass Q at code 15) | 0.88 to 1.12 | 1.024 to 1.037 | fast_hot |
-| lp_dc_gain (low-pass gain at code 0, mean ±3 sigma of 40 samples) | -1 dB to 1 dB | -0.29 dB to 0.19 dB | tt |
-| lp_thd (0.3 uA peak at f0/5, code 15) | at most -40 dBc | -60.5 dBc (stretch -50 dBc met) | fast_hot |
-| f0_code0 | 21.25 kHz to 28.75 kHz | 25.89 kHz | tt |
-| f0_code15 | 85 kHz to 115 kHz | 100.78 kHz | tt |
-| f0_monotonic (smallest step between codes) | at least 0.5 % | 5.25 % | tt |
-| bias_startup (10 us supply ramp) | at most 100 us | 11.3 us | slow_cold |
+| bp_f0_drift (f0 at code 15, -40 C to 85 C against 27 C) | at most 15 % | 5.46 % (stretch 8 % met) | fast_hot |
+| bp_q (band-pass Q at code 15) | 0.88 to 1.12 | 1.022 to 1.035 | fast_hot |
+| lp_dc_gain (low-pass gain at code 0, mean ±3 sigma of 40 samples) | -1 dB to 1 dB | -0.27 dB to 0.14 dB | tt |
+| lp_thd (0.3 uA peak at f0/5, code 15) | at most -40 dBc | -60.7 dBc (stretch -50 dBc met) | fast_hot |
+| f0_code0 | 21.25 kHz to 28.75 kHz | 26.04 kHz | tt |
+| f0_code15 | 85 kHz to 115 kHz | 100.89 kHz | tt |
+| f0_monotonic (smallest step between codes) | at least 0.5 % | 5.21 % | tt |
+| bias_startup (10 us supply ramp) | at most 100 us | 10.7 us | slow_cold |
 | power at code 15 and 1.8 V | at most 180 uW | 77.6 uW | tt |
-| fixed_bias_drift (same core from a fixed bench current) | at least 15 % | 16.1 % | tt |
-| function_typical (worst magnitude error of the five outputs) | at most 1 dB | 0.46 dB | tt |
-| function_corners (worst amplitude error at the tone, from power-up) | at most 1 dB | 0.47 dB | fast_hot |
-| gm0_loop_margin (loop broken at V0SENSE, outside the drawn core) | at least 45 deg | 52.4 deg | fast_hot |
-| core_function (drawn core alone, code 15, signoff/core.toml) | at most 1 dB | 0.47 dB to 0.62 dB | fast_hot |
-| phase_typical (worst phase error of the five outputs) | at most 10 deg | 4.8 deg | tt |
+| fixed_bias_drift (same core from a fixed bench current) | at least 15 % | 16.2 % | tt |
+| function_typical (worst magnitude error of the five outputs) | at most 1 dB | 0.48 dB | tt |
+| function_corners (worst amplitude error at the tone, from power-up) | at most 1 dB | 0.45 dB | fast_hot |
+| gm0_loop_margin (loop broken at V0SENSE, outside the drawn core) | at least 45 deg | 53.5 deg | fast_hot |
+| phase_typical (worst phase error of the five outputs) | at most 10 deg | 4.4 deg | tt |
 | phase_corners (worst phase error at the tone) | at most 10 deg | 1.6 deg | slow_cold |
-| lp_dc_gain_200 (low-pass gain at code 0 in each of 200 samples) | -1 dB to 1 dB | -0.28 dB to 0.13 dB | tt |
-| lp_dc_gain_trim0 (the same at TRIM 0, the lowest current) | -1 dB to 1 dB | -0.36 dB to 0.18 dB | tt |
-| lp_thd_ss_hot (ss, 1.6 V, 85 C, low resistance) | at most -40 dBc | -68.2 dBc | slow_cold at 85 C |
-| bp_q_ss_hot (ss, 1.6 V, 85 C, low resistance) | 0.88 to 1.12 | 1.033 | slow_cold at 85 C |
-| model_agreement (band-pass f0 of the real-number model against the extracted core, code 15) | at most 3 % | 0.30 % to 0.51 % | fast_hot |
-| standby_current (PD high, with and without the 0.3 uA tone) | at most 1 uA | 0.0034 uA to 0.100 uA | fast_hot |
-| wake_time (code 0, tone at f0, after a power-down held through the supply ramp) | at most 200 us | 44 us to 116 us | tt |
+| lp_dc_gain_200 (low-pass gain at code 0 in each of 200 samples) | -1 dB to 1 dB | -0.28 dB to 0.14 dB | tt |
+| lp_dc_gain_trim0 (the same at TRIM 0, the lowest current) | -1 dB to 1 dB | -0.38 dB to 0.24 dB | tt |
+| lp_thd_ss_hot (ss, 1.6 V, 85 C, low resistance) | at most -40 dBc | -67.9 dBc | slow_cold at 85 C |
+| bp_q_ss_hot (ss, 1.6 V, 85 C, low resistance) | 0.88 to 1.12 | 1.031 | slow_cold at 85 C |
+| model_agreement (band-pass f0 of the real-number model against the extracted blocks, code 15) | at most 3 % | 0.28 % to 0.52 % | fast_hot |
+| standby_current (PD high, with and without the 0.3 uA tone) | at most 1 uA | 0.0034 uA to 0.101 uA | fast_hot |
+| wake_time (code 0, tone at f0, after a power-down held through the supply ramp) | at most 200 us | 44 us to 115 us | tt |
 | wake_time_pulse (after a 5 us PD pulse while running) | at most 200 us | 37 us to 40 us | fast_hot |
-| trim_f0_error (f0 at code 15 with the TRIM code nearest 100 kHz) | at most 5 % | 0.23 % to 0.78 % | tt |
-| trim_steps and trim_steps_max (f0 step between TRIM codes at tt) | 1 % to 6 % | 2.82 % to 5.22 % | tt |
-| bp_f0_drift_trim (drift at TRIM 0 and TRIM 15) | at most 15 % | 17.07 %, missed at slow_cold with TRIM 15, pending | slow_cold at TRIM 15 |
+| trim_f0_error (f0 at code 15 with the TRIM code nearest 100 kHz) | at most 5 % | 0.07 % to 0.89 % | tt |
+| trim_steps and trim_steps_max (f0 step between TRIM codes at tt) | 1 % to 6 % | 2.83 % to 5.33 % | tt |
+| bp_f0_drift_trim (drift at TRIM 0 and TRIM 15) | at most 15 % | 11.06 % (stretch 8 % missed) | slow_cold at TRIM 15 |
+| core_function (drawn core alone, code 15, core.toml) | at most 1 dB | 0.48 dB to 0.59 dB | fast_hot |
+| bias_startup (drawn bias alone, bias.toml) | at most 100 us | 9.3 us to 11.1 us | slow_cold |
+| decode_levels (drawn decode alone, every input code, decode.toml) | at most 100 mV | 0.023 mV to 0.43 mV | slow_cold |
+| top_function (drawn macro at its pins, 0.3 pF on IIN, top.toml) | at most 1 dB | 0.51 dB to 0.76 dB | fast_hot |
+| top_area (the project's own, top.toml) | at most 60,000 um² | 103,602 um², missed, pending | |
 
-signoff/core.toml ends with SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, core_function met at every corner and nb_core.area_um2 = 98,872 um². signoff/biquad.toml ends with SIGNOFF OPEN, because bp_f0_drift_trim is missed at one point and listed in signoff/pending. Every other row is met at every corner. At ss, 1.6 V, 85 C with low resistance, TRIM 15 sets 2.7 uA of bias current, more than the core's headroom allows. No slow_cold part takes that code (it trims to TRIM 1), and four recorded attempts found a shorter mirror degeneration that meets both this row and the code-0 margin on the schematic, not yet taken into the drawn core (doc/notes/trim.md).
+signoff/biquad.toml, core.toml, bias.toml and decode.toml end with SIGNOFF PASS: each drawn block has zero DRC errors in KLayout's deck and Magic's full rules and an LVS match, and every row is met at every corner. signoff/top.toml ends with SIGNOFF OPEN: the macro passes DRC, LVS and the LEF check and top_function is met, but top_area is missed and listed in signoff/pending. The mirror degeneration of every OTA is now l=132 instead of l=150, which brought bp_f0_drift_trim from 17.07 % to 11.06 % at slow_cold with TRIM 15 and keeps the code-0 margin at 4.06 sigma or more at every trimmed code and at TRIM 0 (doc/notes/trim.md, doc/notes/offset-code0.md).
 
-The six planted faults are caught: a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, the start-up node held by SLEEPB instead of SLEEP fails wake_time, the trim switches' gates in reverse bit order fail trim_steps, the four-unit group of Gm2 and Gm3 enabled from bit 1 in the generator, its netlist and the layout alike (so LVS still matches, and the model's block simulations see it too) fails f0_monotonic, and a MIM column strapped to the other capacitor fails LVS.
+The planted faults are caught. In biquad.toml a start-up injector on the wrong node fails bias_startup, exchanged true and complement lines of code bit 0 fail f0_monotonic, the start-up node held by SLEEPB instead of SLEEP fails wake_time, the trim switches' gates in reverse bit order fail trim_steps, and the four-unit group of Gm2 and Gm3 enabled from bit 1 fails f0_monotonic. Each of these is planted in the schematic and the layout alike, so LVS still matches and the row must catch it. A MIM column strapped to the other capacitor fails LVS of the core, exchanged SLEEP and SLEEPB pins fail LVS of the decode, and IB left off the macro's port tracks fails LVS of nb_top.
 
-signoff draws the mismatch samples of lp_dc_gain, lp_dc_gain_200 and lp_dc_gain_trim0 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot and at slow_cold's trimmed code, TRIM 1. They gave -0.32 dB to +0.14 dB at slow_cold, -0.29 dB to +0.13 dB at fast_hot and -0.40 dB to +0.19 dB at slow_cold with TRIM 1, with no sample outside -1 dB to 1 dB (runs named in doc/notes/offset-code0.md). At code 0 Gm3's range is 5.2 to 5.8 times the sigma of the DC current it must cancel at V0 at the default trim, 4.1 to 4.4 times at slow_cold's trimmed code and 4.1 to 4.4 times at TRIM 0 at every corner (`make offset`, doc/notes/offset-code0.md). The trim bench with 40 mismatch samples at slow_cold and fast_hot found a code within 100 kHz ±5 % in every sample (`make trim-mismatch`, doc/notes/trim.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The power-down figures are in doc/notes/power-down.md and the datasheet, and the supply rejection is printed by `make supply` in CI.
+signoff draws the mismatch samples of lp_dc_gain, lp_dc_gain_200 and lp_dc_gain_trim0 at tt only. `make dcgain-corners` runs the same 200 samples at slow_cold and fast_hot and at slow_cold's trimmed code, TRIM 1, and with l=132 it gave -0.30 dB to +0.16 dB at slow_cold, -0.27 dB to +0.15 dB at fast_hot and -0.36 dB to +0.22 dB at slow_cold with TRIM 1, with no sample outside -1 dB to 1 dB. At code 0 Gm3's range is 5.2 to 5.6 times the sigma of the DC current it must cancel at V0 at the default trim, 4.1 times at slow_cold's trimmed code and 4.06 to 4.2 times at TRIM 0 (`make offset` and the runs named in doc/notes/offset-code0.md, on the extracted core with the schematic bias and decode). The trim bench with 40 mismatch samples at slow_cold and fast_hot found a code within 100 kHz ±5 % in every sample, with l=150 (`make trim-mismatch`, doc/notes/trim.md). The runs once at the crossings outside the locked corners are in doc/notes/crossings.md. The power-down figures are in doc/notes/power-down.md and the datasheet, and the supply rejection is printed by `make supply` in CI.
 
-The real-number model (model/nb_biquad.sv) has the PD and TRIM pins, and agreed with the extracted core's band-pass f0 within 0.51 % at every corner in the same run, against the 1.5 % that its budget allows. Its records are in doc/notes/model.md. The datasheet, doc/datasheet.md, gives the figures an IP user needs, with f0 against code and against the trim, the five responses, f0 against temperature, power-down, supply rejection, linearity against code and the area.
+The real-number model (model/nb_biquad.sv) has the PD and TRIM pins, and agreed with the extracted band-pass f0 within 0.52 % at every corner in the same run, against the 1.5 % that its budget allows. Its records are in doc/notes/model.md. The datasheet, doc/datasheet.md, gives the figures an IP user needs, with f0 against code and against the trim, the five responses, f0 against temperature, power-down, supply rejection, linearity against code, the input pin and the layout with its pins.
 
-signoff/pending lists three open items, and CI prints it: bp_f0_drift_trim above, the 15 fF wiring budget of the drawn DP and DN nodes, and the 1 nA budget for each output's current in power-down, which IBS (1.09 nA) and IAP (1.71 nA) miss at fast_hot (doc/notes/power-down.md). The last two are budgets of the plan, not rows of the specification.
+signoff/pending lists three open items, and CI prints it: top_area above, the 15 fF wiring budget of the drawn DP and DN nodes, and the 1 nA budget for each output's current in power-down, which IBS (1.10 nA) and IAP (1.71 nA) miss at fast_hot (doc/notes/power-down.md). The last two are budgets of the plan, not rows of the specification.
 
 ## Use
 
