@@ -54,7 +54,16 @@ Run: `signoff sim signoff/top.toml top --corner tt,slow_cold,fast_hot --at cin=1
 
 ## Wiring budget
 
-The core's floorplan is unchanged in the macro, so its DP, DN and sink nodes carry the wiring of doc/notes/core-layout.md: 22 fF to 49 fF on DP and DN against 15 fF, and every sink node within 15 fF. The bias and the decode lie under the MIM array, away from every mirror node. The figures that the budget protects are the function rows' margins, which signoff measures on the extracted blocks, and the mirror poles, which no bench reads on the extracted core. By hand, the schematic's tuned DP pole of 23.4 MHz on about 58 fF falls to about 13 MHz with Gm3's 48.6 fF of wiring before the series resistor cancels the lag, which is why the binding figure is the margin on the function rows.
+The macro keeps the core's floorplan and lays the bias and the decode under the MIM array, away from every mirror node, so this floorplan is the fourth attempt at the 15 fF budget. The figures are the sums of the capacitors on each net in `signoff extract signoff/core.toml nb_core` on commit 910d1ea, with the mirror degeneration of l=132.
+
+| Net | Gm0 (fF) | Gm1 (fF) | Gm2 (fF) | Gm3 (fF) |
+|---|---|---|---|---|
+| DP | 23.7 | 35.3 | 31.5 | 41.7 |
+| DN | 22.4 | 35.8 | 34.5 | 48.8 |
+| sink_p | 4.8 | 10.7 | 10.7 | 10.7 |
+| sink_n | 7.7 | 10.8 | 10.8 | 10.8 |
+
+Every sink node meets 15 fF and no DP or DN node does, as in the three floorplans of doc/notes/core-layout.md. The figures that the budget protects are the function rows' margins, which signoff measures on the extracted blocks: function_typical 0.48 dB, core_function at most 0.59 dB and top_function at most 0.76 dB against 1 dB, each with at least 0.2 dB to spare (README, Results). No bench reads the mirror poles on the extracted core. By hand, the schematic's tuned DP pole of 23.4 MHz on about 58 fF falls to about 13 MHz with Gm3's 48.8 fF of wiring before the series resistor cancels the lag, so the 20 MHz pole of the budget is not shown on the drawn core, and wiring_budget stays in signoff/pending with its figure.
 
 ## Failures met while assembling
 
