@@ -89,11 +89,11 @@ The plan was reviewed before design work by reading it against the specification
      - make offset and make dcgain-corners at the default and trimmed codes, dcgain with 200 samples at TRIM 0 (lp_dc_gain_trim0)
    * - The top of the trim at ss, 1.6 V, 85 C with low resistance sets 2.7 uA of bias current, 1.8 times the current for which the core's headroom was set, and f0 there falls 17.07% from -40 C to 85 C against the 15% of bp_f0_drift_trim.
      - Moderate
-     - No slow_cold part takes that code, but the row holds the whole range. Four attempts on the schematic found that the mirror degeneration sets this drift and the code-0 margin in opposite directions, and that l=130 instead of l=150 meets both at the points measured. It is not yet taken into the drawn core, and the row stays in signoff/pending (doc/notes/trim.md).
-     - drift at TRIM 0 and 15 at every corner (bp_f0_drift_trim)
+     - No slow_cold part takes that code, but the row holds the whole range. Four attempts on the schematic found that the mirror degeneration sets this drift and the code-0 margin in opposite directions, and the fifth took l=132 instead of l=150 into the drawn core. On the extracted blocks the drift is 11.06% at worst and the code-0 margin at least 4.06 sigma at every trimmed code and at TRIM 0. The unit tails keep only about 20 mV of headroom at TRIM 15 at that crossing, recorded in doc/notes/trim.md, where no trimmed part runs.
+     - drift at TRIM 0 and 15 at every corner (bp_f0_drift_trim), make offset and make dcgain-corners at the trimmed codes and TRIM 0
    * - IIN is V0 itself, and nothing bounded what the chip adds at the pin. By hand 1 pF there moves the V0 pole from about 10 MHz to 1.5 MHz and raises Q at fast_hot to about 1.10, and 1 fF from IIN into an output route moves the low-pass output at 10·f0 by about 0.4 dB.
      - Minor
-     - IIN has its own stretch of the bottom edge between two VSS shapes, and the macro's routes add no coupling from it to any output. The datasheet allows at most 0.3 pF on IIN and 0.1 fF from IIN to any output outside the macro, and the top bench loads IIN with 0.3 pF. With the mirror degeneration at l=150, 0.3 pF raised Q by about 0.01 and top_function from 0.63 dB to 0.79 dB at fast_hot, and 1.4 pF failed it at every corner (doc/notes/macro-layout.md).
+     - IIN has its own stretch of the bottom edge between two VSS shapes, and the macro's routes add no coupling from it to any output. The datasheet allows at most 0.3 pF on IIN and 0.1 fF from IIN to any output outside the macro, and the top bench loads IIN with 0.3 pF. 0.3 pF raises Q by about 0.01 and top_function from 0.60 dB to 0.76 dB at fast_hot, and 1.4 pF fails it at every corner (doc/notes/macro-layout.md).
      - top at every corner (top_function), the same bench against the capacitance on IIN
    * - The 15 fF wiring budget of the mirror nodes cannot be met by floorplan alone, because each array spine and each OTA's mirror gates hold about 25 fF before any channel wiring.
      - Minor

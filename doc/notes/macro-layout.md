@@ -42,15 +42,15 @@ The old estimates were 200 fF on each output. Each code, trim and power-down pin
 
 IIN is V0, the node that the Gm0 loop and the band-pass read, so what the chip adds at the pin counts. The top bench loads IIN with 0.3 pF, the largest capacitance that the datasheet allows. Inside the macro the largest coupling from IIN into an output is 4.5 fF into IBS, and 0.30 to 0.38 fF into each of the others, all in the core's own channel and gutters. The macro's own routes add none.
 
-| Capacitance on IIN (pF) | bp_q tt | bp_q slow_cold | bp_q fast_hot | top_function worst (dB) |
-|---|---|---|---|---|
-| 0 | 1.024 | 1.033 | 1.037 | 0.63 |
-| 0.3 | 1.033 | 1.044 | 1.047 | 0.79 |
-| 0.6 | 1.043 | 1.056 | 1.059 | 0.96 |
-| 1.0 | 1.058 | 1.074 | 1.077 | 1.26 |
-| 1.4 | 1.075 | 1.095 | 1.099 | 2.41 |
+| Capacitance on IIN (pF) | bp_q tt | bp_q slow_cold | bp_q fast_hot | top_function worst (dB), l=132 | the same, l=150 |
+|---|---|---|---|---|---|
+| 0 | 1.022 | 1.031 | 1.035 | 0.60 | 0.63 |
+| 0.3 | 1.031 | 1.042 | 1.046 | 0.76 | 0.79 |
+| 0.6 | 1.041 | 1.053 | 1.058 | 0.93 | 0.96 |
+| 1.0 | 1.055 | 1.071 | 1.076 | 1.30 | 1.26 |
+| 1.4 | 1.072 | 1.092 | 1.097 | 2.44 | 2.41 |
 
-Run: `signoff sim signoff/top.toml top --corner tt,slow_cold,fast_hot --at cin=1e-18,0.3p,0.6p,1p,1.4p -j 2 --out build/top/cin`, with the mirror degeneration at l=150.
+Runs: `signoff sim signoff/top.toml top --corner tt,slow_cold,fast_hot --at cin=1e-18,0.3p,0.6p,1p,1.4p -j 2 --out build/top/cin132` on commit 2614147, with the mirror degeneration of l=132, and the same earlier in the assembly with `--out build/top/cin`, with l=150. Q is that of the l=132 run.
 
 ## Wiring budget
 
