@@ -168,13 +168,13 @@ IBS (1.10 nA) and IAP (1.71 nA) exceed their 1 nA budget at fast_hot. The other 
 
 ## Supply rejection
 
-The figures are the output current for 1 V of sinusoidal ripple on VDD, with no input, at code 15 on the extracted core (`make supply`, which runs `signoff sim signoff/biquad.toml supply --corner tt,slow_cold,fast_hot`, on commit 2ba4e9f). The low-pass output is read at 1 kHz, the band-pass output at its own f0 and the high-pass output at 1 MHz.
+The figures are the output current for 1 V of sinusoidal ripple on VDD, with no input, at code 15 on the extracted blocks (`make supply`, which runs `signoff sim signoff/biquad.toml supply --corner tt,slow_cold,fast_hot`, on commit cb5c54f). The low-pass output is read at 1 kHz, the band-pass output at its own f0 and the high-pass output at 1 MHz.
 
 | Output and frequency | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| ILP at 1 kHz | 0.0011 | 0.0020 | 0.0006 | uA/V |
-| IBP at f0 | 0.016 | 0.022 | 0.015 | uA/V |
-| IHP at 1 MHz | 0.213 | 0.223 | 0.209 | uA/V |
+| ILP at 1 kHz | 0.0011 | 0.0019 | 0.0005 | uA/V |
+| IBP at f0 | 0.018 | 0.026 | 0.018 | uA/V |
+| IHP at 1 MHz | 0.207 | 0.215 | 0.204 | uA/V |
 
 10 mV of ripple at 1 MHz gives about 2 nA on IHP, 1% of a 0.3 uA signal.
 
