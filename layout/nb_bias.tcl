@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] geometry.tcl]
 
 namespace eval nb_bias {
-    namespace import ::geometry::um ::geometry::rect
+    namespace import ::geometry::um ::geometry::rect ::geometry::via1
     variable devices [dict create]
     variable claims {}
     variable landings [dict create]
@@ -67,12 +67,6 @@ proc nb_bias::place {kind instance x y} {
     select clear
 }
 
-proc nb_bias::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc nb_bias::mcon {x y} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -117,25 +111,18 @@ proc nb_bias::land {channel net x} {
 }
 
 # a metal2 riser from a device terminal to its net's track, up to the top channel or down to the middle one
-proc nb_bias::rise {net x y} {
+proc nb_bias::riser {channel net x y} {
     variable wire
-    set track [track_y $net]
-    claim metal2 $net [expr {$x - $wire / 2}] [expr {$y - 0.16}] [expr {$x + $wire / 2}] [expr {$track + 0.16}]
+    set track [expr {$channel eq "top" ? [track_y $net] : [middle_y $net]}]
+    claim metal2 $net [expr {$x - $wire / 2}] [expr {min($y, $track) - 0.16}] [expr {$x + $wire / 2}] [expr {max($y, $track) + 0.16}]
     via1 $x $y
     rect metal2 [expr {$x - $wire / 2}] $y [expr {$x + $wire / 2}] $track
     via1 $x $track
-    land top $net $x
+    land $channel $net $x
 }
 
-proc nb_bias::drop {net x y} {
-    variable wire
-    set track [middle_y $net]
-    claim metal2 $net [expr {$x - $wire / 2}] [expr {$track - 0.16}] [expr {$x + $wire / 2}] [expr {$y + 0.16}]
-    via1 $x $y
-    rect metal2 [expr {$x - $wire / 2}] $track [expr {$x + $wire / 2}] $y
-    via1 $x $track
-    land middle $net $x
-}
+proc nb_bias::rise {net x y} {riser top $net $x $y}
+proc nb_bias::drop {net x y} {riser middle $net $x $y}
 
 # a met1 stub from a contact at x1 to a riser at x2
 proc nb_bias::stub {x1 x2 y} {
