@@ -386,7 +386,7 @@ proc nb_core::draw {} {
 
     # lower row: unit arrays, series resistors and capacitors, tops level under the channel
     set row_top [expr {max($tuned_height, $cap_height)}]
-    set fast_x 40
+    set fast_x 90
     set clamp_x [expr {$fast_x - $clamp_width - 20}]
     set tuned_x [expr {$fast_x + $fast_width + 24}]
     set resistor_x [expr {$tuned_x + $tuned_width + 17}]
@@ -402,12 +402,11 @@ proc nb_core::draw {} {
     place $clamp input_clamp $clamp_x [expr {$row_top - $clamp_height}]
 
     # upper row: the four OTAs over their units
-    # Gm0 and Gm2 stand over their units with DP on the units' DP column, and Gm3 beside Gm2.
-    # Gm1 moves to the far end, away from its units in the fast array, so that the lower row can start at the left edge.
+    # Gm0 and Gm2 stand over their units with DP on the units' DP column, Gm1 and Gm3 beside them.
     set gm0_x [expr {$fast_x + [pin_x [nb_units_pins $fast] GM0_DP] - [pin_x [nb_ota_pins $single] DP]}]
+    set gm1_x [expr {$gm0_x - $ota_width - 12}]
     set gm2_x [expr {$tuned_x + [pin_x [nb_units_pins $tuned] GM2_DP] - [pin_x [nb_ota_pins $ota] DP]}]
     set gm3_x [expr {$gm2_x + $ota_width + 16}]
-    set gm1_x [expr {$gm3_x + $ota_width + 16}]
     place $ota gm2_ota $gm2_x $upper_row
     place $ota gm3_ota $gm3_x $upper_row
     place $single gm0_ota $gm0_x $upper_row
@@ -450,7 +449,7 @@ proc nb_core::draw {} {
     }
 
     # channel tracks and ports
-    set left_edge [expr {min([lindex [dict get $gutter_next gm0_left] 0], [lindex [dict get $gutter_next fast_left] 0], $clamp_x) - 2}]
+    set left_edge [expr {[lindex [dict get $gutter_next gm1_left] 0] - 2}]
     tracks
     select top cell
 }

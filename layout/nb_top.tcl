@@ -17,7 +17,7 @@ namespace eval nb_top {
     # the blocks step right from the MIM array's left edge until no line of theirs meets a wire of the core
     variable steps 400
     variable step 0.25
-    variable free_tracks {TEN0 147.6 TEN1 148.6 TEN2 149.6 TEN3 150.6}
+    variable free_tracks {TEN0 132.6 TEN1 133.6 TEN2 134.6 TEN3 135.6}
     variable core_nets {VSS VDD ILP IHP IBP IBS IAP SLEEPB SLEEP ENB3 ENB2 ENB1 ENB0 EN3 EN2 EN1 EN0 IB VCM}
     variable left_pins {VCM ILP IHP IBP IBS IAP}
     variable bottom_pins {CODE0 CODE1 CODE2 CODE3 PD TRIM0 TRIM1 TRIM2 TRIM3}

@@ -19,7 +19,9 @@ top_area is 60,000 um² at most. `signoff run signoff/top.toml` reports nb_top.a
 |---|---|---|
 | 1: bias and decode in a column left of the core, the bias under the port tracks and the decode over them, turned | 141,980 (644.2 um by 220.4 um) | layout/nb_top.tcl of commit 5786cff with the drawn bias and decode, LEF size only, no DRC or LVS |
 | 2, taken: bias and decode under the MIM array, the port tracks run on to them | 103,602 | `signoff run signoff/top.toml`, DRC, LVS and LEF passed |
-| 3: the MIM array turned to 4 columns of 8 units beside the OTA row, bias and decode under it | about 90,000 by hand (412 um by 219 um plus the pin strips) | not drawn; the bias, 158 um wide, does not fit under a 112 um array |
+| 3: Gm1 moved from the left of Gm0 to the far right of the OTA row, and the lower row moved 50 um to the left | 91,379 (426.3 um by 214.4 um) | layout/nb_core.tcl and layout/nb_top.tcl of commit 6833083, `signoff run signoff/top.toml --only drc,lvs,lef` and `signoff run signoff/core.toml --only drc,lvs` passed |
+
+The lower row of unit arrays, series resistors and MIM array sets the core's width, and floorplan 3 starts that row at the left edge. It was drawn and checked, and not taken. Gm1's units lie in the fast array at the left, so its DP and DN tracks run 230 um along the channel instead of 70 um. `signoff extract signoff/core.toml nb_core` on commit 6833083 gives 61.3 fF on Gm1's DP and 56.5 fF on its DN, against 35.3 fF and 35.8 fF in floorplan 2, while every other DP and DN node stays within 0.3 fF. That would add about 25 fF to a mirror node that already misses the 15 fF wiring budget, for 12% less area that is still 52% over 60,000 um². The MIM array turned to 4 columns of 8 units beside the OTA row was also considered. It comes to about 90,000 um² as well, and the bias, 158 um wide, does not fit under a 112 um array.
 
 The macro cannot come near 60,000 um² while the core keeps its floorplan. The core's bounding box alone is 98,872 um² for about 45,000 um² of cells, and the bias and the decode now add nothing to it. The unit arrays and the OTAs carry their buses on met3, so the MIM array, whose bottom plate is met3, cannot sit over them as the plan foresees. Reaching the budget needs those buses moved to met2 and below and the core floorplanned again, with core.toml and every row rerun. top_area stays in signoff/pending with its figure.
 
