@@ -27,6 +27,13 @@ proc geometry::via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# two rectangles closer than space
+proc geometry::near {first second space} {
+    lassign $first x1 y1 x2 y2
+    lassign $second a1 b1 a2 b2
+    return [expr {$x1 < $a2 + $space && $a1 < $x2 + $space && $y1 < $b2 + $space && $b1 < $y2 + $space}]
+}
+
 namespace eval geometry {
-    namespace export um rect via1 via2
+    namespace export um rect via1 via2 near
 }

@@ -84,7 +84,7 @@ proc nb_bias::claim {layer net a b c d} {
     foreach other $claims {
         lassign $other layer_other net_other a1 b1 a2 b2
         if {$layer_other ne $layer || $net_other eq $net} {continue}
-        if {$x1 < $a2 + 0.2 && $a1 < $x2 + 0.2 && $y1 < $b2 + 0.2 && $b1 < $y2 + 0.2} {
+        if {[geometry::near [list $x1 $y1 $x2 $y2] [list $a1 $b1 $a2 $b2] 0.2]} {
             error "$layer of $net at ($x1 $y1 $x2 $y2) meets $net_other at ($a1 $b1 $a2 $b2)"
         }
     }

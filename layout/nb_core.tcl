@@ -5,7 +5,7 @@ source [file join $layout_folder nb_ota.tcl]
 source [file join $layout_folder nb_clamp.tcl]
 
 namespace eval nb_core {
-    namespace import ::geometry::um ::geometry::rect
+    namespace import ::geometry::um ::geometry::rect ::geometry::near
     variable wire 0.5
     variable pitch 1.0
     variable gutter_pitch 1.5
@@ -67,13 +67,13 @@ proc nb_core::claim {layer net x1 y1 x2 y2} {
     set space [dict get {metal2 0.2 metal3 0.35} $layer]
     foreach claim [dict get $claims $layer] {
         lassign $claim other a1 b1 a2 b2
-        if {$other ne $net && $x1 < $a2 + $space && $a1 < $x2 + $space && $y1 < $b2 + $space && $b1 < $y2 + $space} {
+        if {$other ne $net && [near [list $x1 $y1 $x2 $y2] [list $a1 $b1 $a2 $b2] $space]} {
             error "$layer of $net at ($x1 $y1 $x2 $y2) meets $other at ($a1 $b1 $a2 $b2)"
         }
     }
     foreach block $blocks {
         lassign $block name a1 b1 a2 b2
-        if {$x1 < $a2 - 0.05 && $a1 + 0.05 < $x2 && $y1 < $b2 - 0.05 && $b1 + 0.05 < $y2} {
+        if {[near [list $x1 $y1 $x2 $y2] [list $a1 $b1 $a2 $b2] -0.05]} {
             error "$layer of $net at ($x1 $y1 $x2 $y2) crosses block $name"
         }
     }
