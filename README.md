@@ -116,7 +116,7 @@ signoff/pending lists three open items, and CI prints it: top_area above, the 15
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run`, which draws every layout, runs the tests and runs `signoff run` whole on every configuration with its extractions, passed in a fresh clone of commit f94401c with HOME empty in 11 min 35 s on 8 cores.
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run`, which draws every layout, runs the tests and runs `signoff run` whole on every configuration with its extractions, passed in a fresh clone of commit f2ef7b1 with HOME empty in 8 min 50 s on 8 cores (530 s).
 
 | Command | What it does |
 |---|---|
