@@ -68,7 +68,7 @@ Every pin lies on the macro's edge on met3: the outputs, VCM and the rails on th
 
 ## Results
 
-The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml -j 6` on commit 1406c86, which took 12 min 18 s on 8 cores beside `make linearity`, and from `signoff run` of core.toml, bias.toml, decode.toml and top.toml on commit 910d1ea, with each row's worst corner shown. Every locked row is judged at the default trim, TRIM 9. In every bench nb_core, nb_bias and nb_decode are the netlists that Magic extracted from their drawn layouts, with capacitance only, joined through the schematic nb_top with the extracted loads of the macro's output routes, and no row is met on a schematic.
+The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml -j 6` on commit 1406c86, which took 12 min 18 s on 8 cores beside `make linearity`, and from `signoff run` of core.toml, bias.toml, decode.toml and top.toml on commit 910d1ea, with each row's worst corner shown. The whole CI run on commit f2ef7b1 gave every figure of the table again. Every locked row is judged at the default trim, TRIM 9. In every bench nb_core, nb_bias and nb_decode are the netlists that Magic extracted from their drawn layouts, with capacitance only, joined through the schematic nb_top with the extracted loads of the macro's output routes, and no row is met on a schematic.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
