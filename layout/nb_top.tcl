@@ -32,27 +32,31 @@ proc nb_top::bounds {cell} {
     return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
-proc nb_top::place {cell instance x y orientation} {
+proc nb_top::place {cell instance x y} {
     load nb_top
     box values [um $x] [um $y] [um $x] [um $y]
-    if {$orientation == 0} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-    }
+    getcell $cell child 0 0 parent [um $x] [um $y]
     identify $instance
     select clear
 }
 
-# a block's pins in the macro's coordinates, for a block placed upright or turned by 180 degrees
-proc nb_top::moved {pins x y orientation} {
+# a block's pins in the macro's coordinates
+proc nb_top::moved {pins x y} {
     set found {}
     foreach pin $pins {
         lassign $pin net layer x1 y1 x2 y2
-        if {$orientation == 180} {
-            lappend found [list $net $layer [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]]
-        } else {
-            lappend found [list $net $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        lappend found [list $net $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
+    return $found
+}
+
+# the lines of the bias and the decode that meet a track of the macro
+proc nb_top::lines {pins} {
+    set found {}
+    foreach pin $pins {
+        lassign $pin net
+        if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
+            lappend found $pin
         }
     }
     return $found
@@ -113,7 +117,7 @@ proc nb_top::draw {} {
     set geometry::origin {0 0}
 
     # core where it was drawn
-    place nb_core core 0 0 0
+    place nb_core core 0 0
 
     # bias and decode side by side under the MIM bottom plate
     set bias_y [expr {$shield_low + $gap - $bias_y1}]
@@ -122,15 +126,13 @@ proc nb_top::draw {} {
     for {set index 0} {$index < $steps} {incr index} {
         set bias_x [expr {$cap_x1 + $gap + $index * $step - $bias_x1}]
         set decode_x [expr {$bias_x + $bias_x2 + 2 * $gap - $decode_x1}]
-        set decode_pins [moved [nb_decode_pins] $decode_x $decode_y 0]
-        set bias_pins [moved [nb_bias_pins] $bias_x $bias_y 0]
+        set decode_pins [moved [nb_decode_pins] $decode_x $decode_y]
+        set bias_pins [moved [nb_bias_pins] $bias_x $bias_y]
+        set lines [lines [concat $bias_pins $decode_pins]]
         set saved [list $nb_core::claims $landings]
         set clear [expr {![catch {
-            foreach pin [concat $bias_pins $decode_pins] {
-                lassign $pin net
-                if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
-                    land $pin 0
-                }
+            foreach pin $lines {
+                land $pin 0
             }
         }]}]
         lassign $saved ::nb_core::claims landings
@@ -142,17 +144,14 @@ proc nb_top::draw {} {
     if {!$placed || $decode_x + $decode_x2 > $cap_x2 - $gap || $bias_y + $bias_y2 > $shield_high - $gap} {
         error "the bias and the decode do not fit under the MIM array"
     }
-    place nb_bias bias $bias_x $bias_y 0
-    place nb_decode decode $decode_x $decode_y 0
+    place nb_bias bias $bias_x $bias_y
+    place nb_decode decode $decode_x $decode_y
     lappend nb_core::blocks [list decode [expr {$decode_x + $decode_x1}] [expr {$decode_y + $decode_y1}] \
         [expr {$decode_x + $decode_x2}] [expr {$decode_y + $decode_y2}]]
     lappend nb_core::blocks [list bias [expr {$bias_x + $bias_x1}] [expr {$bias_y + $bias_y1}] \
         [expr {$bias_x + $bias_x2}] [expr {$bias_y + $bias_y2}]]
-    foreach pin [concat $bias_pins $decode_pins] {
-        lassign $pin net
-        if {$net in $nb_top::core_nets || [dict exists $nb_top::free_tracks $net]} {
-            land $pin
-        }
+    foreach pin $lines {
+        land $pin
     }
 
     # macro edges
