@@ -1,31 +1,20 @@
 nerve-biquad drawn bias alone from a 10 us supply ramp
 .include $ROOT/cells/nb_bias.spice
 .include $ROOT/benches/trim.spice
+.include $ROOT/benches/bias_load.spice
 
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * nb_bias has no VCM pin, so VCM only keeps the macro's start-up conditions here, held from t = 0.
 Vcm vcm 0 {vcm}
 
 * the decode's lines follow the ramping supply, SLEEP low and TEN at the default trim
-Vsleep sleep 0 0
-Esleepb sleepb 0 vdd 0 1
-Eten0 ten0 0 vdd 0 {floor(trim/1)-2*floor(trim/2)}
-Eten1 ten1 0 vdd 0 {floor(trim/2)-2*floor(trim/4)}
-Eten2 ten2 0 vdd 0 {floor(trim/4)-2*floor(trim/8)}
-Eten3 ten3 0 vdd 0 {floor(trim/8)-2*floor(trim/16)}
+Xlines vdd 0 sleep sleepb ten0 ten1 ten2 ten3 running_lines trim={trim}
 
 Xbias vdd 0 ib sleep sleepb ten0 ten1 ten2 ten3 nb_bias
 
-* load as the core's tail reference diode, eight unit tails in parallel
+* load as the core's tail reference diode
 Vsense ib load 0
-XTAIL1 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL2 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL3 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL4 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL5 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL6 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL7 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL8 load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload load 0 tail_reference
 
 .control
 set num_threads=1

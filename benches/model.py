@@ -280,7 +280,7 @@ def trim_runs(env, folder, temperature):
     """nb_bias at every trim code in one deck, each with its tail diode and a unit as the pair device's replica."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    text = deck_head(env, temperature, "nerve-biquad model trim", ["cells/nb_unit.spice"])
+    text = deck_head(env, temperature, "nerve-biquad model trim", ["cells/nb_unit.spice", "benches/bias_load.spice"])
     text += (ROOT / "benches/model_trim.spice").read_text()
     control = [".control", "set num_threads=1", "set numdgt=12", "tran 0.5u 200u"]
     for code in range(TRIM_CODES):
