@@ -68,7 +68,7 @@ Every pin lies on the macro's edge on met3: the outputs, VCM and the rails on th
 
 ## Results
 
-The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml -j 6` on commit 1406c86, which took 12 min 18 s on 8 cores beside `make linearity`, and from `signoff run` of core.toml, bias.toml, decode.toml and top.toml on commit 910d1ea, with each row's worst corner shown. The whole CI run on commit f2ef7b1 gave every figure of the table again. Every locked row is judged at the default trim, TRIM 9. In every bench nb_core, nb_bias and nb_decode are the netlists that Magic extracted from their drawn layouts, with capacitance only, joined through the schematic nb_top with the extracted loads of the macro's output routes, and no row is met on a schematic.
+The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, low resistance and capacitance) and fast_hot (ff, 2.0 V, 85 C, high resistance, low capacitance). The figures below come from `signoff run signoff/biquad.toml -j 6` on commit 1406c86, which took 12 min 18 s on 8 cores beside `make linearity`, and from `signoff run` of core.toml, bias.toml, decode.toml and top.toml on commit 910d1ea, with each row's worst corner shown. The whole CI runs on commits f2ef7b1 and 1c46b8d gave every figure of the table again. Every locked row is judged at the default trim, TRIM 9. In every bench nb_core, nb_bias and nb_decode are the netlists that Magic extracted from their drawn layouts, with capacitance only, joined through the schematic nb_top with the extracted loads of the macro's output routes, and no row is met on a schematic.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
@@ -116,7 +116,7 @@ signoff/pending lists three open items, and CI prints it: top_area above, the 15
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run`, which draws every layout, runs the tests and runs `signoff run` whole on every configuration with its extractions, passed in a fresh clone of commit f2ef7b1 with HOME empty in 8 min 50 s on 8 cores (530 s).
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run`, which draws every layout, runs the tests and runs `signoff run` whole on every configuration with its extractions, passed in a fresh clone of commit 1c46b8d with HOME empty in 10 min 39 s on 8 cores (639 s).
 
 | Command | What it does |
 |---|---|

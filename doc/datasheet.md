@@ -252,9 +252,9 @@ The macro is drawn in Magic by layout/nb_top.tcl, which draws nb_core, nb_bias a
 | nb_bias | 158.46 | 61.60 | 9,761 |
 | nb_decode | 47.02 | 8.50 | 400 |
 
-The areas are signoff's figures (CELL.area_um2) from `signoff run` of signoff/top.toml, core.toml, bias.toml and decode.toml on commit 2614147, and the whole CI run on commit f2ef7b1 gave the same four figures. The macro misses the 60,000 um² of its budget, because the core keeps its floorplan, and the bias and the decode add nothing to the core's bounding box. Three floorplans were drawn, and the smallest, 91,379 um², was not taken because it adds about 25 fF to each mirror node of Gm1 (doc/notes/macro-layout.md).
+The areas are signoff's figures (CELL.area_um2) from `signoff run` of signoff/top.toml, core.toml, bias.toml and decode.toml on commit 2614147, and the whole CI runs on commits f2ef7b1 and 1c46b8d gave the same four figures. The macro misses the 60,000 um² of its budget, because the core keeps its floorplan, and the bias and the decode add nothing to the core's bounding box. Three floorplans were drawn, and the smallest, 91,379 um², was not taken because it adds about 25 fF to each mirror node of Gm1 (doc/notes/macro-layout.md).
 
-Pins, with x and y from the macro's lower-left corner, from `make pins` on commit f2ef7b1 (layout/pins.py reads them from build/layout/nb_top.lef):
+Pins, with x and y from the macro's lower-left corner, from `make pins` on commit 1c46b8d (layout/pins.py reads them from build/layout/nb_top.lef):
 
 | Pin | Side | Layer | x (um) | y (um) |
 |---|---|---|---|---|
