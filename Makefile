@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/nb_cap.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_bias.spice
+GENERATED := cells/nb_cap.spice cells/nb_mim.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_gm_tuned_steady.spice cells/nb_gm_tuned_double.spice cells/nb_bias.spice
 
 .PHONY: sim check layout pins plots test generated noise supply offset dcgain-corners trim-mismatch crossings model-records signoff clean
 
@@ -36,6 +36,7 @@ pins: layout
 # regenerate the typed-out netlists and insist they match what is committed
 generated:
 	python3 cells/gen_nb_cap.py > cells/nb_cap.spice
+	python3 cells/gen_nb_mim.py > cells/nb_mim.spice
 	python3 cells/gen_units.py
 	python3 cells/gen_nb_bias.py
 	git diff --exit-code -- $(GENERATED)

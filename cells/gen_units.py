@@ -21,34 +21,44 @@ def resistor():
     return fast("nb_gm_resistor", "INP INN OP1 VCM VBN VDD VSS", "Xota DP DN OP1 VBN VDD VSS nb_ota_single")
 
 
-def tuned(name="nb_gm_tuned", copies=1):
+def tuned(name="nb_gm_tuned", copies=1, steady=False):
     ports = "INP INN OP1 OP2 ON1 ON2 VCM VBN EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS"
     if copies > 1:
         ports = ports.replace("VCM", "DP DN VCM")
+    dummies = "DP DN" if steady else "DUMMY_P DUMMY_N"
     lines = [stamp, f".subckt {name} {ports}"]
     suffixes = [""] if copies == 1 else [f"_{copy}" for copy in range(1, copies + 1)]
     for suffix in suffixes:
         lines.append(f"Xota{suffix} DP DN DUMMY_P DUMMY_N OP1 OP2 ON1 ON2 VBN VDD VSS nb_ota")
     for suffix in suffixes:
         for index in range(1, 6):
-            lines.append(f"Xfixed{index}{suffix} INP INN DP DN DUMMY_P DUMMY_N VCM VBN VDD VSS VSS nb_unit")
+            lines.append(f"Xfixed{index}{suffix} INP INN DP DN {dummies} VCM VBN VDD VSS VSS nb_unit")
         for bit in range(4):
             for index in range(1, 2**bit + 1):
-                lines.append(f"Xbit{bit}_{index}{suffix} INP INN DP DN DUMMY_P DUMMY_N VCM VBN EN{bit} ENB{bit} VSS nb_unit")
+                lines.append(f"Xbit{bit}_{index}{suffix} INP INN DP DN {dummies} VCM VBN EN{bit} ENB{bit} VSS nb_unit")
     lines.append(".ends")
     return lines
 
 
-# Twice the Gm of nb_gm_tuned at the same density: two pair units at each place and two OTAs joined at every port,
-# so each output carries the whole current. DP and DN come out for the weighted output taps.
+# The cascade's tuned OTAs return the idle units' dummy drains to DP and DN, above the load cascodes, so each
+# cascode carries the whole tail at every code. Below the cascodes, as in nb_gm_tuned, the cascode's gm follows the
+# code, and the load's copy gain of 1 + 1/(gm·ro) adds a fixed 0.23 unit to Gm at every code, which puts f0 at
+# code 0 3.4% above 5/20 of its code-15 value (doc/notes/cascade-tracking.md).
+def tuned_steady():
+    return tuned("nb_gm_tuned_steady", steady=True)
+
+
+# Twice the Gm at the same density: two pair units at each place and two OTAs joined at every port, so each output
+# carries the whole current. DP and DN come out for the weighted output taps.
 def tuned_double():
-    return tuned("nb_gm_tuned_double", 2)
+    return tuned("nb_gm_tuned_double", 2, steady=True)
 
 
 blocks = (
     ("nb_gm_fixed", fixed()),
     ("nb_gm_resistor", resistor()),
     ("nb_gm_tuned", tuned()),
+    ("nb_gm_tuned_steady", tuned_steady()),
     ("nb_gm_tuned_double", tuned_double()),
 )
 for name, lines in blocks:
