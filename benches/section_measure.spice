@@ -30,10 +30,11 @@ echo "centre_gain_db = $&centre_gain_db"
 if notch > 0
   let notch_low = centre*notch/1.5
   let notch_high = centre*notch*1.5
-  meas ac notch_db min gain_db from=notch_low to=notch_high
-  meas ac notch_frequency when gain_db=notch_db
+  meas ac notch_db min gain_db from=$&notch_low to=$&notch_high
+  meas ac notch_frequency min_at gain_db from=$&notch_low to=$&notch_high
   let notch_over_centre = notch_frequency/centre
+  let notch_depth_db = centre_gain_db - notch_db
   echo "notch_over_centre = $&notch_over_centre"
-  echo "notch_depth_db = $&notch_db"
+  echo "notch_depth_db = $&notch_depth_db"
 end
 .endc

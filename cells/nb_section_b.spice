@@ -23,13 +23,15 @@ XR2 V1 C2_TOP VSS sky130_fd_pr__res_high_po_1p41 l=2.2
 XR3 V2 C3_TOP VSS sky130_fd_pr__res_high_po_1p41 l=4.2
 
 * capacitors
-* 46 and 24 units of 1.25 pF put f0 at the centre with twice nb_core's Gm, with C2/C3 near 1.93.
+* 45 and 23 units of 1.25 pF put f0 at the centre with twice nb_core's Gm, with C2/C3 near 1.93.
 XC2_32 C2_TOP VSS nb_mim32
 XC2_8 C2_TOP VSS nb_mim8
 XC2_4 C2_TOP VSS nb_mim4
-XC2_2 C2_TOP VSS nb_mim2
+XC2_1 C2_TOP VSS nb_mim1
 XC3_16 C3_TOP VSS nb_mim16
-XC3_8 C3_TOP VSS nb_mim8
+XC3_4 C3_TOP VSS nb_mim4
+XC3_2 C3_TOP VSS nb_mim2
+XC3_1 C3_TOP VSS nb_mim1
 
 * input clamp in power-down
 XCLAMPN IIN SLEEP VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,16 @@
+nerve-biquad section C alone at code 15
+.param code=15 notch=3.10
+.include $ROOT/cells/nb_section_c.spice
+.include $ROOT/cells/nb_gm_fixed.spice
+.include $ROOT/cells/nb_gm_resistor.spice
+.include $ROOT/cells/nb_gm_tuned_steady.spice
+.include $ROOT/cells/nb_gm_tuned_double.spice
+.include $ROOT/cells/nb_mim.spice
+.include $ROOT/benches/section_fixture.spice
+.include $ROOT/benches/trim.spice
+
+XDUT vdd 0 vcm iin out vbn en0 en1 en2 en3 enb0 enb1 enb2 enb3 sleep sleepb nb_section_c
+
+* plan: f0 over the centre 1.702, Q 3.83, notch at 3.10
+.include $ROOT/benches/section_measure.spice
+.end
