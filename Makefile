@@ -1,13 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_mim.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_gm_tuned_steady.spice cells/nb_gm_tuned_double.spice cells/nb_bias.spice
 
-.PHONY: sim check layout pins plots test generated noise supply offset dcgain-corners trim-mismatch crossings model-records signoff clean
+.PHONY: sim check layout pins plots test generated noise supply offset dcgain-corners trim-mismatch crossings trim-headroom trimmed-band model-records signoff clean
 
 sim:
-	signoff sim signoff/biquad.toml ac --corner tt
-	signoff sim signoff/biquad.toml codes --corner tt
-	signoff sim signoff/biquad.toml tran --corner tt
-	signoff sim signoff/biquad.toml power --corner tt
+	signoff sim signoff/biquad.toml ac codes tran power --corner tt $(JOBS)
 
 # The tests, the noise estimate and the supply rejection run beside the filter's sign-off.
 check: layout generated
@@ -93,6 +90,37 @@ crossings:
 	sed 's#signoff/biquad.limits.toml#build/crossings/biquad.limits.toml#' signoff/biquad.toml > build/crossings/biquad.toml
 	signoff sim build/crossings/biquad.toml ac tran startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim build/crossings/biquad.toml dcgain --corner $(CROSSINGS) --samples 40 --out build/crossings/mismatch
+
+# f0 and the worst function error at code 15 for every TRIM code, at tt and at the headroom corner of lp_thd_ss_hot,
+# for the datasheet's process trim. signoff sim exits 1 where function_typical misses at 85 C, so each log is
+# checked for its 16 figures instead. bp_q_ss_hot adds tt at 85 C to the first run.
+TRIM_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+trim-headroom:
+	mkdir -p build/trim_headroom
+	-signoff sim signoff/biquad.toml ac --corner tt --at trim=$(TRIM_CODES) -j 3 --out build/trim_headroom/tt > build/trim_headroom/tt.log
+	-signoff sim signoff/biquad.toml ac --corner slow_cold --at temp=85 --at trim=$(TRIM_CODES) -j 3 --out build/trim_headroom/slow_cold_85 > build/trim_headroom/slow_cold_85.log
+	for run in tt slow_cold_85; do \
+	  test $$(grep -c '^ac .* worst_error_db=' build/trim_headroom/$$run.log) -ge 16 || { echo "build/trim_headroom/$$run.log lacks figures"; exit 1; }; \
+	done
+	grep -h '^ac ' build/trim_headroom/tt.log build/trim_headroom/slow_cold_85.log
+
+# The band of a trimmed part at the passive extremes of ss and ff (tests/cases/passive_corners.toml). Each part takes
+# the trim bench's code at 27 C and 1.8 V and holds it from -40 C to 85 C and from 1.6 V to 2.0 V.
+# As in trim-headroom, a row that misses at these corners does not stop the run, and each log is checked for its figures.
+TRIMMED_BAND := ss_passives_high,ss_passives_low,ff_passives_high,ff_passives_low
+trimmed-band:
+	mkdir -p build/trimmed_band
+	cat signoff/biquad.limits.toml tests/cases/passive_corners.toml > build/trimmed_band/biquad.limits.toml
+	sed 's#signoff/biquad.limits.toml#build/trimmed_band/biquad.limits.toml#' signoff/biquad.toml > build/trimmed_band/biquad.toml
+	-signoff sim build/trimmed_band/biquad.toml trim --corner $(TRIMMED_BAND) -j 3 --out build/trimmed_band/trim > build/trimmed_band/trim.log
+	for corner in $$(echo $(TRIMMED_BAND) | tr , ' '); do \
+	  code=$$(sed -n 's/^trim_code = //p' build/trimmed_band/trim/spec/trim/$$corner/run.log); \
+	  test -n "$$code" || { echo "no trim code at $$corner"; exit 1; }; \
+	  signoff sim build/trimmed_band/biquad.toml ac --corner $$corner --at trim=$$code --at temp=-40,27,85 --at vdd=1.6,1.8,2.0 -j 3 --out build/trimmed_band/held_$$corner > build/trimmed_band/held_$$corner.log; \
+	  test $$(grep -c '^ac .* bp_f0_khz=' build/trimmed_band/held_$$corner.log) -ge 9 || { echo "build/trimmed_band/held_$$corner.log lacks figures"; exit 1; }; \
+	done
+	grep 'trim_code\|trim_f0_khz' build/trimmed_band/trim/spec/trim/*/run.log
+	grep -h '^ac ' build/trimmed_band/held_*.log
 
 # f0 at every code from -40 C to 85 C, the five responses and THD against amplitude on the model,
 # recorded in doc/notes/model.md

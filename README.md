@@ -120,9 +120,11 @@ The project needs `signoff`, the sign-off command of this machine image, togethe
 
 | Command | What it does |
 |---|---|
-| `make sim` | simulates the whole filter at tt (ac, codes, tran and power) and prints its figures |
+| `make sim` | simulates the whole filter at tt (ac, codes, tran and power) in one `signoff sim` call and prints its figures. On commit 833fbca on 8 cores, which two other jobs shared, `time make sim JOBS="-j 3"` took 1 min 15 s, against 2 min 16 s for the four calls one after the other that it replaced |
 | `make check` | draws the layouts, regenerates the generated netlists, runs the measurement tests, prints the noise estimate and the supply rejection at every corner and runs `signoff run` on each configuration in signoff/ |
 | `make layout` | draws nb_core, nb_bias, nb_decode and nb_top in Magic into build/layout/, with the macro's LEF |
+| `make trim-headroom` | f0 and the worst function error at code 15 for every TRIM code, at tt and at ss, 1.6 V, 85 C with low resistance, for the datasheet's Process trim section |
+| `make trimmed-band` | trims four parts at the passive extremes of ss and ff at 27 C and 1.8 V and runs each with its code held from -40 C to 85 C and 1.6 V to 2.0 V |
 | `make pins` | prints the macro's outline and pin table from its LEF (layout/pins.py) |
 | `make plots` | writes layout/nb_top.png and layout/nb_core.png, and the datasheet's plots from the data of `make datasheet-data` |
 | `make offset` | Gm3's code-0 range and the sigma of the DC current at V0, 200 samples at each corner |

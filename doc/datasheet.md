@@ -113,6 +113,48 @@ The same run picks the code nearest 100 kHz at each corner's own temperature.
 
 A step moves f0 by 2.8% to 5.5% at the three corners, so the residual after trimming is at most about 2.7%. With 40 mismatch samples at slow_cold and at fast_hot, every sample found a code within 100 kHz ±5%, with a residual of at most 1.95% (`make trim-mismatch` with the mirror degeneration of l=150, not repeated with l=132, doc/notes/trim.md). The drift of f0 from -40 C to 85 C stays within 15% at TRIM 0 and TRIM 15 at every corner, 11.06% at worst at ss, 1.6 V with low resistance and TRIM 15, where the lowest resistor gives 2.7 uA of bias current. A part at that corner trims to a low code and never uses TRIM 15 (bp_f0_drift_trim, doc/notes/trim.md).
 
+The worst function error of every TRIM code comes from the ac bench on the extracted blocks at code 15, the five outputs against the ideal biquad at the measured f0 and Q, at tt and at the headroom corner of lp_thd_ss_hot (ss, 1.6 V, 85 C, low resistance and low capacitance). The run is `make trim-headroom` on commit 833fbca (`signoff sim signoff/biquad.toml ac --corner tt --at trim=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j 3` and `signoff sim signoff/biquad.toml ac --corner slow_cold --at temp=85 --at trim=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j 3`, run folders build/trim_headroom/tt and build/trim_headroom/slow_cold_85).
+
+| TRIM | f0 at code 15, tt (kHz) | Worst function error, tt (dB) | f0 at code 15, ss, 1.6 V, 85 C, low R and C (kHz) | Worst function error there (dB) |
+|---|---|---|---|---|
+| 0 | 75.23 | 0.47 | 89.92 | 0.61 |
+| 1 | 77.36 | 0.47 | 92.39 | 0.60 |
+| 2 | 79.64 | 0.46 | 95.06 | 0.59 |
+| 3 | 82.04 | 0.45 | 97.86 | 0.58 |
+| 4 | 84.66 | 0.43 | 100.93 | 0.57 |
+| 5 | 87.42 | 0.43 | 104.12 | 0.55 |
+| 6 | 90.41 | 0.43 | 107.59 | 0.54 |
+| 7 | 93.60 | 0.43 | 111.27 | 0.52 |
+| 8 | 97.14 | 0.45 | 115.40 | 0.51 |
+| 9 | 100.89 | 0.48 | 119.67 | 0.57 |
+| 10 | 105.00 | 0.51 | 124.31 | 0.66 |
+| 11 | 109.46 | 0.55 | 129.18 | 0.80 |
+| 12 | 114.45 | 0.59 | 134.41 | 1.02 |
+| 13 | 119.87 | 0.65 | 139.44 | 1.39 |
+| 14 | 125.95 | 0.71 | 143.74 | 2.04 |
+| 15 | 132.67 | 0.79 | 144.63 | 3.40 |
+
+A TRIM code loses headroom at a corner where its worst function error exceeds the 1 dB that function_typical allows at tt. By that criterion TRIM 12 to TRIM 15 lose headroom at ss, 1.6 V, 85 C with low resistance, and every code keeps its headroom at tt, with 0.79 dB at worst. Each miss lies in the low-pass output at 10 f0. There f0 also falls behind the code, with steps of 3.7%, 3.1% and 0.6% into TRIM 13, 14 and 15 against about 4% below them, and at TRIM 15 Q falls to 0.997. A part at that corner trims to TRIM 2 at 27 C and 1.8 V (the table below, whose ss part with low R and C gives the same 95.06 kHz at 1.6 V and 85 C), so the calibration never takes it to TRIM 12 or above. TRIM 12 to 15 must not be set by hand on such a part, for instance to raise f0 above its trimmed value (doc/notes/trim-headroom.md).
+
+A trimmed part keeps its code over temperature and supply. The band that it stays in comes from four parts at the passive extremes of ss and ff, each trimmed by the trim bench at 27 C and 1.8 V to the code whose f0 at code 15 is nearest 100 kHz, and then run with that code held at -40 C, 27 C and 85 C and at 1.6 V, 1.8 V and 2.0 V. The run is `make trimmed-band` on commit 833fbca, on the extracted blocks. It joins tests/cases/passive_corners.toml to a copy of the locked corners in build/trimmed_band, runs `signoff sim build/trimmed_band/biquad.toml trim --corner ss_passives_high,ss_passives_low,ff_passives_high,ff_passives_low -j 3` and then the ac bench at each part's code with `--at temp=-40,27,85 --at vdd=1.6,1.8,2.0` (run folders build/trimmed_band/trim and build/trimmed_band/held_CORNER).
+
+| Part | TRIM | VDD (V) | f0 at -40 C (kHz) | f0 at 27 C (kHz) | f0 at 85 C (kHz) |
+|---|---|---|---|---|---|
+| ss, high R and C | 14 | 1.6 | 101.43 | 97.05 | 92.66 |
+| ss, high R and C | 14 | 1.8 | 103.47 | 98.65 | 94.22 |
+| ss, high R and C | 14 | 2.0 | 105.31 | 100.01 | 95.33 |
+| ss, low R and C | 2 | 1.6 | 102.93 | 98.97 | 95.06 |
+| ss, low R and C | 2 | 1.8 | 104.99 | 100.51 | 96.32 |
+| ss, low R and C | 2 | 2.0 | 106.93 | 101.94 | 97.46 |
+| ff, high R and C | 13 | 1.6 | 100.70 | 96.25 | 91.56 |
+| ff, high R and C | 13 | 1.8 | 102.79 | 97.84 | 92.94 |
+| ff, high R and C | 13 | 2.0 | 104.74 | 99.28 | 94.11 |
+| ff, low R and C | 1 | 1.6 | 104.31 | 99.74 | 94.11 |
+| ff, low R and C | 1 | 1.8 | 106.49 | 101.35 | 95.42 |
+| ff, low R and C | 1 | 2.0 | 108.55 | 102.87 | 96.64 |
+
+Every trimmed part stays within 91.56 kHz to 108.55 kHz, -8.4% to +8.6% of 100 kHz, over -40 C to 85 C and 1.6 V to 2.0 V. The parts span -7.3% to +5.3% (ss, high R and C), -4.9% to +6.9% (ss, low R and C), -8.4% to +4.7% (ff, high R and C) and -5.9% to +8.6% (ff, low R and C). The residual after trimming is 0.51% to 2.16%. Against 27 C and 1.8 V, the temperature moves f0 by +4.5% to +5.1% at -40 C and by -4.2% to -5.9% at 85 C, and 0.2 V of supply moves it by about 1.5%. The worst function error of these 36 runs is 0.73 dB and Q lies from 1.010 to 1.042. The parts with high passives take TRIM 13 and TRIM 14. Their high resistance keeps the bias current low, so at 1.6 V and 85 C they keep 0.67 dB or less at the codes where a slow part with low resistance loses its headroom.
+
 ## Responses and temperature
 
 The five responses at code 0 and code 15 come from the extracted blocks at tt (`signoff sim build/datasheet/biquad.toml responses --corner tt`). The magnitudes are against IIN. ILP and IHP are inverted, so their phase starts at 180 degrees.
