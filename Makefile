@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/nb_cap.spice cells/nb_mim.spice cells/nb_gm_fixed.spice cells/nb_gm_resistor.spice cells/nb_gm_tuned.spice cells/nb_gm_tuned_steady.spice cells/nb_gm_tuned_double.spice cells/nb_bias.spice
 
-.PHONY: sim check layout pins plots test generated noise supply offset dcgain-corners trim-mismatch crossings trim-headroom trimmed-band model-records signoff clean
+.PHONY: sim check layout pins plots test generated noise supply offset dcgain-corners trim-mismatch crossings trim-headroom trimmed-band sections model-records signoff clean
 
 sim:
 	signoff sim signoff/biquad.toml ac codes tran power --corner tt $(JOBS)
@@ -122,25 +122,35 @@ trimmed-band:
 	grep 'trim_code\|trim_f0_khz' build/trimmed_band/trim/spec/trim/*/run.log
 	grep -h '^ac ' build/trimmed_band/held_*.log
 
+# each cascade section alone and the tuned OTAs alone at codes 0 and 15, which no row runs
+# (doc/notes/section-a.md, section-c.md and cascade-tracking.md)
+sections:
+	signoff sim signoff/cascade.toml section_b section_a section_c tuned_gm --corner tt --at code=0,15 $(JOBS) --out build/sections
+
 # f0 at every code from -40 C to 85 C, the five responses and THD against amplitude on the model,
 # recorded in doc/notes/model.md
 model-records:
 	signoff sim signoff/biquad.toml model_records --corner tt,slow_cold,fast_hot -j 3 --out build/model_records
 
-# The filter's run takes most of the time, so the small configurations, and the targets in BESIDE, run beside it
-# on two of the cores.
+# The filter's and the cascade's runs take most of the time, so the small configurations, and the targets in BESIDE,
+# run beside them on two of the cores.
 BESIDE :=
+LONG_CONFIGS := signoff/biquad.toml signoff/cascade.toml
 signoff:
 	@mkdir -p build
-	@{ signoff run signoff/biquad.toml -j 6 > build/signoff-biquad.log 2>&1; echo $$? > build/signoff-biquad.status; } & \
+	@{ signoff run signoff/biquad.toml -j 5 > build/signoff-biquad.log 2>&1; echo $$? > build/signoff-biquad.status; } & \
+	{ signoff run signoff/cascade.toml -j 2 > build/signoff-cascade.log 2>&1; echo $$? > build/signoff-cascade.status; } & \
 	status=0; \
 	$(if $(BESIDE),$(MAKE) --no-print-directory $(BESIDE) || status=1;) \
-	for config in $(filter-out signoff/biquad.toml,$(CONFIGS)); do \
+	for config in $(filter-out $(LONG_CONFIGS),$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config -j 2 || status=1; \
 	done; \
 	wait; \
-	echo "signoff run signoff/biquad.toml"; cat build/signoff-biquad.log; \
-	test "$$(cat build/signoff-biquad.status)" = 0 && test $$status = 0
+	for name in biquad cascade; do \
+	  echo "signoff run signoff/$$name.toml"; cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status)" = 0 || status=1; \
+	done; \
+	test $$status = 0
 
 clean:
 	rm -rf build

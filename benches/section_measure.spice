@@ -32,9 +32,14 @@ if notch > 0
   let notch_high = centre*notch*1.5
   meas ac notch_db min gain_db from=$&notch_low to=$&notch_high
   meas ac notch_frequency min_at gain_db from=$&notch_low to=$&notch_high
-  let notch_over_centre = notch_frequency/centre
-  let notch_depth_db = centre_gain_db - notch_db
-  echo "notch_over_centre = $&notch_over_centre"
-  echo "notch_depth_db = $&notch_depth_db"
+  * A least gain at either end of the window is a slope, not a notch.
+  if notch_frequency > 1.01*notch_low and notch_frequency < notch_high/1.01
+    let notch_over_centre = notch_frequency/centre
+    let notch_depth_db = centre_gain_db - notch_db
+    echo "notch_over_centre = $&notch_over_centre"
+    echo "notch_depth_db = $&notch_depth_db"
+  else
+    echo "no notch between $&notch_low and $&notch_high Hz"
+  end
 end
 .endc

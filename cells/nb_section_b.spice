@@ -4,13 +4,15 @@
 XGM0 VCM IIN IIN VCM VBN VDD VSS nb_gm_resistor
 
 * summer
-XGM1 IIN VCM VCM VCM V1 VCM VCM VBN VDD VSS nb_gm_fixed
+* Spare outputs go to VSS. Their signal current in VCM would reach every OTA's reference through the pin's
+* resistance and fill the notches of the sections after it.
+XGM1 IIN VCM VSS VSS V1 VSS VCM VBN VDD VSS nb_gm_fixed
 
 * integrators
 * Both at twice nb_core's Gm, so Gm3 carries the 0.3 uA tone at code 0 near 40% of its tail.
 * Equal Gms leave Q to C2/C3 alone, 1.93 for Q 1.39.
-XGM2 VCM V1 V2 VCM IIN VCM GM2_DP GM2_DN VCM VBN EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned_double
-XGM3 V2 VCM VCM VCM IIN VCM GM3_DP GM3_DN VCM VBN EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned_double
+XGM2 VCM V1 V2 VSS IIN VSS GM2_DP GM2_DN VCM VBN EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned_double
+XGM3 V2 VCM VSS VSS IIN VSS GM3_DP GM3_DN VCM VBN EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS nb_gm_tuned_double
 
 * output
 * The band-pass current at 0.17 of I2 takes the whole 15.4 dB that the sections after it add at the centre.
@@ -33,7 +35,13 @@ XC3_4 C3_TOP VSS nb_mim4
 XC3_2 C3_TOP VSS nb_mim2
 XC3_1 C3_TOP VSS nb_mim1
 
-* input clamp in power-down
+* clamps in power-down
+* With every tail off nothing else holds V0, so the input gate ties it to VCM. The integrator gates start each wake
+* from an empty state, because a state left to drift in power-down rings for hundreds of microseconds in A and C.
 XCLAMPN IIN SLEEP VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLAMPP IIN SLEEPB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP1N V1 SLEEP VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP1P V1 SLEEPB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP2N V2 SLEEP VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP2P V2 SLEEPB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends nb_section_b

@@ -197,3 +197,127 @@ CASES = [
     {"name": "bias_reversed", "bench": "bias", "stand_in": ["ideal_bias.spice"], "params": {"bias_level": "-1u"},
      "expect": {"startup_us": None}},
 ]
+
+# the plan's poles and zeros as benches/elliptic_plan.spice writes them
+PLAN = ".param plan_b_f0=1 plan_b_q=1.39\n.param plan_a_f0=0.588 plan_a_q=3.83 plan_a_zero=0.323\n.param plan_c_f0=1.702 plan_c_q=3.83 plan_c_zero=3.095"
+
+CASES += [
+    # cascade response on the plan's own poles and zeros, then known errors, the stop band's worst side in both orders
+    {"name": "cascade_ideal", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"], "expect": {
+        "cascade_gain_db": (-0.02, 0.02), "cascade_ripple_db": (0.52, 0.56), "cascade_stopband_db": (34.9, 35.15),
+        "cascade_harmonic_db": (47.3, 47.8), "cascade_centre_over_nominal": (0.998, 1.002), "cascade_error_db": (0, 0.02),
+        "cascade_edge_low_khz": (55.9, 56.3), "cascade_edge_high_khz": (177.9, 178.9)}},
+    {"name": "cascade_gain_double", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "params": {"gain": 0.34078}, "expect": {"cascade_gain_db": (5.99, 6.05), "cascade_ripple_db": (0.52, 0.56)}},
+    {"name": "cascade_stop_low", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "params": {"a_zero": 0.36}, "expect": {"cascade_stopband_db": (31.5, 31.7), "cascade_ripple_db": (1.06, 1.11)}},
+    {"name": "cascade_stop_high", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "params": {"c_zero": 2.8}, "expect": {"cascade_stopband_db": (31.75, 31.95), "cascade_gain_db": (-2.0, -1.93),
+                                         "cascade_harmonic_db": (40.3, 40.6)}},
+    {"name": "cascade_no_output", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "params": {"gain": 0}, "expect": {"cascade_gain_db": None, "cascade_ripple_db": None, "cascade_stopband_db": None}},
+
+    # the ideal response itself, against a pole-zero set worked by hand: at three times the centre
+    # B = 3/|1 - 9 + 3j| = 0.3511, A = |0.09 - 9|/|0.25 - 9 + 0.75j| = 1.0146, C = |12.25 - 9|/|4 - 9 + 2j| = 0.6035,
+    # and at the centre 1, 1.1510 and 3.6606, so -25.84 dB
+    {"name": "cascade_plan_known", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "edit": [("benches/elliptic_plan.spice", PLAN, ".param plan_b_f0=1 plan_b_q=1\n.param plan_a_f0=0.5 plan_a_q=2 plan_a_zero=0.3\n"
+               ".param plan_c_f0=2 plan_c_q=3 plan_c_zero=3.5")],
+     "expect": {"ideal_db_third": (-29.46, -29.36), "ideal_db_band_low": (-2.36, -2.29), "ideal_db_band_high": (-0.24, -0.17),
+                "ideal_db_harmonic": (-25.89, -25.8)}},
+    {"name": "cascade_plan_pole_zero_swapped", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "edit": [("benches/elliptic_plan.spice", PLAN, ".param plan_b_f0=1 plan_b_q=1\n.param plan_a_f0=0.3 plan_a_q=2 plan_a_zero=0.5\n"
+               ".param plan_c_f0=2 plan_c_q=3 plan_c_zero=3.5")],
+     "expect": {"ideal_db_third": (-0.58, -0.48), "ideal_db_band_low": (-10.85, -10.75), "ideal_db_harmonic": (-23.17, -23.07)}},
+    {"name": "cascade_plan_zero_double", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "edit": [("benches/elliptic_plan.spice", PLAN, ".param plan_b_f0=1 plan_b_q=1\n.param plan_a_f0=0.5 plan_a_q=2 plan_a_zero=0.3\n"
+               ".param plan_c_f0=2 plan_c_q=3 plan_c_zero=7")],
+     "expect": {"ideal_db_band_high": (0.93, 1.01), "ideal_db_harmonic": (-16.69, -16.6)}},
+    {"name": "cascade_plan_negative", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "edit": [("benches/elliptic_plan.spice", "plan_a_q=3.83", "plan_a_q=-3.83")],
+     "expect": {"ideal_db_third": None, "cascade_ripple_db": None, "cascade_gain_db": None}},
+    {"name": "cascade_plan_garbled", "bench": "cascade_ac", "stand_in": ["ideal_cascade.spice"],
+     "edit": [("benches/elliptic_plan.spice", "plan_a_q=3.83", "plan_a_q=three")],
+     "expect": {"ideal_db_third": None, "cascade_ripple_db": None}},
+
+    # band edges against the code: an offset in every section, the worst code early or late, the worst edge low or high
+    {"name": "cascade_codes_ideal", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"], "expect": {
+        "cascade_tracking_pct": (0, 0.05), "edge_low_code15_khz": (55.9, 56.3), "edge_high_code0_khz": (44.5, 44.7)}},
+    {"name": "cascade_codes_offset", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"b_offset": 0.5, "a_offset": 0.5, "c_offset": 0.5}, "expect": {"cascade_tracking_pct": (7.27, 7.37),
+                                                                             "cascade_tracking_signed_pct": (7.27, 7.37)}},
+    {"name": "cascade_codes_offset_negative", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"b_offset": -0.5, "a_offset": -0.5, "c_offset": -0.5}, "expect": {
+         "cascade_tracking_pct": (7.64, 7.74), "cascade_tracking_signed_pct": (-7.74, -7.64)}},
+    {"name": "cascade_codes_bump_early", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"bump_code": 1, "bump": 1.04}, "expect": {"cascade_tracking_pct": (3.95, 4.05)}},
+    {"name": "cascade_codes_bump_late", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"bump_code": 14, "bump": 1.05}, "expect": {"cascade_tracking_pct": (4.95, 5.05)}},
+    {"name": "cascade_codes_high_edge", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"c_offset": 0.5}, "expect": {"cascade_tracking_pct": (5.4, 5.6)}},
+    {"name": "cascade_codes_low_edge", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"a_offset": 0.5}, "expect": {"cascade_tracking_pct": (7.35, 7.55)}},
+    {"name": "cascade_codes_no_output", "bench": "cascade_codes", "stand_in": ["ideal_cascade.spice"],
+     "params": {"gain": 0}, "expect": {"cascade_tracking_pct": None}},
+
+    # distortion of known size at the output, swing of B's first integrator against a replica of known gm over tail
+    # With 0.3 uA out, the cubic term gives a third harmonic of distortion times 0.675 uA over 0.3 + 2.025 uA times
+    # distortion: -43.59 dBc at 0.003 and -33.52 dBc at 0.01. B's V1 swings 0.3 uA over Gm2 = 2 pi 100 kHz 20 pF/1.39,
+    # which the replica's 6 per volt makes 19.9% of the tail at code 15 and four times that at code 0.
+    {"name": "cascade_tran_ideal", "bench": "cascade_tran", "stand_in": ["ideal_cascade.spice"], "expect": {
+        "cascade_thd_dbc": (-200, -70), "swing_b_v1_code15_pct": (19.7, 20.1), "swing_b_v1_code0_pct": (79.0, 80.2)}},
+    {"name": "cascade_tran_cubic", "bench": "cascade_tran", "stand_in": ["ideal_cascade.spice"],
+     "params": {"cubic": 0.003}, "expect": {"cascade_thd_dbc": (-44.1, -43.1), "cascade_thd_code0_dbc": (-44.1, -43.1)}},
+    {"name": "cascade_tran_cubic_more", "bench": "cascade_tran", "stand_in": ["ideal_cascade.spice"],
+     "params": {"cubic": 0.01}, "expect": {"cascade_thd_dbc": (-34.0, -33.0)}},
+    {"name": "cascade_tran_no_output", "bench": "cascade_tran", "stand_in": ["ideal_cascade.spice"],
+     "params": {"gain": 0}, "expect": {"cascade_thd_dbc": None, "cascade_thd_code0_dbc": None}},
+
+    # supply power of known size and twice it
+    {"name": "cascade_power_known", "bench": "cascade_power", "stand_in": ["ideal_cascade.spice"], "expect": {
+        "cascade_power_uw": (179, 181)}},
+    {"name": "cascade_power_double", "bench": "cascade_power", "stand_in": ["ideal_cascade.spice"],
+     "params": {"supply": "200u"}, "expect": {"cascade_power_uw": (358, 362)}},
+
+    # wake from power-down: the ideal cascade's own settling, then a bias that starts 100 us late, then no output
+    {"name": "cascade_wake_ideal", "bench": "cascade_wake", "stand_in": ["ideal_cascade.spice"], "expect": {
+        "cascade_wake_us": (55, 65)}},
+    {"name": "cascade_wake_late", "bench": "cascade_wake", "stand_in": ["ideal_cascade.spice"],
+     "params": {"wake_delay": "100u"}, "expect": {"cascade_wake_us": (155, 165)}},
+    {"name": "cascade_wake_no_output", "bench": "cascade_wake", "stand_in": ["ideal_cascade.spice"],
+     "params": {"gain": 0}, "expect": {"cascade_wake_us": (999, 1001)}},
+
+    # output noise with no signal path, the 10 kOhm load's own 4kT/R over 10 kHz to 1 MHz: 1.28 nA
+    {"name": "cascade_noise_load", "bench": "cascade_noise", "stand_in": ["ideal_cascade.spice"],
+     "params": {"gain": 0}, "expect": {"cascade_noise_na_rms": (1.2, 1.36)}},
+
+    # the tuned OTAs alone: known Gm and capacitance at codes 15 and 0, a fixed part of Gm in one OTA only, no output
+    {"name": "tuned_gm_known", "bench": "tuned_gm", "stand_in": ["ideal_tuned.spice", "ideal_decode.spice"], "expect": {
+        "gm_tuned_us": (13.1, 13.2), "gm_steady_us": (12.95, 13.05), "input_tuned_ff": (299, 301),
+        "input_steady_ff": (199, 201)}},
+    {"name": "tuned_gm_code0", "bench": "tuned_gm", "stand_in": ["ideal_tuned.spice", "ideal_decode.spice"],
+     "edit": [("benches/tuned_gm.sp", ".param code=15", ".param code=0")], "expect": {
+        "gm_tuned_us": (3.38, 3.42), "gm_steady_us": (3.23, 3.27)}},
+    {"name": "tuned_gm_no_output", "bench": "tuned_gm", "stand_in": ["ideal_tuned.spice", "ideal_decode.spice"],
+     "params": {"steady_gm": 0}, "expect": {"gm_steady_us": None, "input_steady_ff": None, "gm_tuned_us": (13.1, 13.2)}},
+
+    # a section alone: f0, Q and notch of known sections, Q of twice the plan's, the centre at code 0, a missing notch
+    {"name": "section_b_ideal", "bench": "section_b", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"], "expect": {
+        "f0_over_centre": (0.997, 1.003), "q": (1.38, 1.40), "centre_gain_db": (-15.42, -15.36)}},
+    {"name": "section_b_code0", "bench": "section_b", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"],
+     "edit": [("benches/section_b.sp", ".param code=15", ".param code=0")], "expect": {
+        "f0_over_centre": (0.997, 1.003), "q": (1.38, 1.40)}},
+    {"name": "section_b_q_double", "bench": "section_b", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"],
+     "params": {"b_q": 2.78}, "expect": {"q": (2.76, 2.80)}},
+    {"name": "section_a_ideal", "bench": "section_a", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"], "expect": {
+        "f0_over_centre": (0.586, 0.590), "q": (3.80, 3.86), "notch_over_centre": (0.321, 0.325)}},
+    {"name": "section_c_ideal", "bench": "section_c", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"], "expect": {
+        "f0_over_centre": (1.698, 1.706), "q": (3.80, 3.86), "notch_over_centre": (3.08, 3.11)}},
+    {"name": "section_c_notch_low", "bench": "section_c", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"],
+     "params": {"c_i3": 2.5}, "expect": {"notch_over_centre": (2.67, 2.71)}},
+    {"name": "section_c_no_notch", "bench": "section_c", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"],
+     "params": {"c_i3": 0}, "expect": {"notch_over_centre": None, "f0_over_centre": (1.698, 1.706)}},
+    {"name": "section_a_no_loop", "bench": "section_a", "stand_in": ["ideal_sections.spice", "ideal_decode.spice"],
+     "params": {"a_f0": 0}, "expect": {"f0_over_centre": None, "q": None}},
+]
+

@@ -11,6 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE_FOLDER = ROOT / "tests/cases"
 KNOWN_MISSES = ROOT / "tests/known_misses"
 WORK = ROOT / "build/tests"
+# the includes that bring in the circuit, which a stand-in replaces
+CELL_INCLUDES = (".include $ROOT/cells/", ".include $ROOT/benches/cascade_cells.spice")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -40,7 +42,7 @@ def deck(case, folder, cell_file):
         copy = folder / pathlib.Path(included).name
         copy.write_text(source.replace(old, new))
         text = text.replace(f".include $ROOT/{included}", f".include {copy}")
-    lines = [line for line in text.splitlines() if not line.startswith(".include $ROOT/cells/")]
+    lines = [line for line in text.splitlines() if not line.startswith(CELL_INCLUDES)]
     lines.insert(1, f".include {cell_file}")
     path = folder / f"{case['bench']}.sp"
     path.write_text("\n".join(lines) + "\n")

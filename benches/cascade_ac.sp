@@ -1,0 +1,13 @@
+nerve-biquad cascade response at one code against the plan's elliptic band-pass
+.param code=15
+.include $ROOT/benches/cascade_cells.spice
+.include $ROOT/benches/cascade_fixture.spice
+.include $ROOT/benches/trim.spice
+.include $ROOT/benches/elliptic_plan.spice
+
+XDUT vdd 0 vcm iin iout code0 code1 code2 code3 pd trim0 trim1 trim2 trim3 nb_cascade
+Vdd vdd 0 {vdd}
+Iin reference input_source dc 0 ac 1
+
+.include $ROOT/benches/cascade_response.spice
+.end

@@ -8,22 +8,24 @@ Section C is the cascade's third and last section, a biquad at 1.702 of the cent
 |---|---|---|
 | C2 | 35 units, 43.75 pF | f0 at 1.70 of the centre with C3 of 4.6 units |
 | C3 | 4 units and a part unit of 25 um by 15 um, about 5.75 pF | C2/C3 for Q 3.83 with the lag cancelled, since about 1 pF of Gm3's gates and wiring sits beside it on V2 |
-| C2's series element | res_high_po_5p73, 2.5 um (mirror part) and 11.2 um (V0 and pair part) | about 42 ns with C2 |
-| C3's series element | res_high_po_1p41, 6.0 um (mirror part) and 21.9 um (V0 and pair part) | about 42 ns with C3 |
+| C2's series element | res_high_po_5p73, 2.5 um (mirror part) and 12.7 um (V0 and pair part) | about 46 ns with C2 |
+| C3's series element | res_high_po_1p41, 6.0 um (mirror part) and 24.6 um (V0 and pair part) | about 46 ns with C3 |
 | Output tap | nb_tap ratio 2.62 on Gm3's DP and DN | 1.31·I3, with Gm3's OP1 and OP2 b = 3.31 |
+| Spare outputs | Gm1's OP2 and ON2, Gm2's OP2 and ON2, Gm3's ON2 to VSS | no signal current into VCM |
+| Clamps | V0, V1 and V2 to VCM in power-down | a wake from an empty state |
 
 The hand split of each series element gives a quarter of its lead to mirror lag and three quarters to the V0 pole and the pairs' Cdg/gm zero, from the single section's 0.3° of mirror lag in 1.1° an integrator at 100 kHz.
 
 ## Results at tt
 
-The final sizes give the figures below (`signoff sim signoff/cascade.toml section_c --corner tt --at code=0,15`, run folder build/me/section_c).
+The final sizes give the figures below (`make sections` on the working tree of commit 3c0ca94 with these cells, run folder build/sections).
 
 | Figure | Code 15 | Code 0 | Plan |
 |---|---|---|---|
-| f0 over the centre | 1.708 | 1.751 | 1.702 |
-| Q | 3.849 | 3.738 | 3.83 |
-| Notch over the centre | 3.098 | 3.185 | 3.10 |
-| Notch depth below the gain at the centre | 46.4 dB | 52.9 dB | |
+| f0 over the centre | 1.705 | 1.750 | 1.702 |
+| Q | 3.823 | 3.731 | 3.83 |
+| Notch over the centre | 3.098 | 3.167 | 3.10 |
+| Notch depth below the gain at the centre | 42.2 dB | 54.3 dB | |
 
 The first cut with nb_gm_tuned as Gm2 and 30 ns series elements gave the figures below (run folder build/section_c/final). The Gm·Rout and swing rows come from that run, read by a bench block that has since been taken out.
 
@@ -57,4 +59,6 @@ Gm·Rout is read at 0.01 Hz as each integrating node over the input of the copy 
 **The part unit and full cancellation.** With C3 as four units and a part unit of 25 um by 17 um, C2 of 35 units and the series elements at about 37.5 ns, Q was 3.929 at code 15 and 3.735 at code 0, and f0 1.696 (build/me/section_c). nb_gm_tuned_steady's dummy drains on DP add a little lag, so 37.5 ns no longer cancelled it. At about 42 ns Q was 3.807 and 3.706, 2.7% apart, which is the integrators' loss. A part unit of 25 um by 15 um then put f0 at 1.708 and Q at 3.849 and 3.738.
 
 **The f0 error at code 0 came from the OTAs' load cascodes.** With Gm2 as nb_gm_tuned_steady and Gm3 as the steady nb_gm_tuned_double, f0 over the centre is 1.708 at code 15 and 1.751 at code 0, 2.5% high rather than 5.7%. What remains is the gate capacitance of Gm3's idle pairs on the small C3 (doc/notes/cascade-tracking.md).
+
+**Spare outputs to VSS moved Q.** Returning the spare outputs to VSS instead of VCM (doc/notes/cascade.md) puts their NMOS copies at zero drain voltage, which changes the capacitance on the OTAs' sink nodes. Q at code 15 rose from 3.849 to 3.933. The series elements went from about 42 ns to about 46 ns, which brought it to 3.823 and Q at code 0 to 3.731, 2.4% apart.
 
