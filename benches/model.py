@@ -306,6 +306,22 @@ def admittance_runs(env, folder, code, temperature):
     return {node: read_columns(folder / f"admittance_{node}", 1 + 2 * len(FORCED_NODES)) for node in FORCED_NODES}
 
 
+def bench_lines(path):
+    """A bench file's lines with its own relative includes written in, since the deck runs in another folder."""
+    # ngspice reports a comment inside a control block's if as "missing if condition", so the
+    # bench's own files come in without their comments, as signoff runs them.
+    lines = []
+    for text in path.read_text().splitlines():
+        if text.lstrip().startswith("*"):
+            continue
+        words = text.split()
+        if len(words) == 2 and words[0] == ".include" and not words[1].startswith(("/", "$")):
+            lines += bench_lines(path.parent / words[1])
+            continue
+        lines.append(text)
+    return lines
+
+
 def core_run(env, folder, code):
     """The ac bench's own deck on the extracted core, which the netlist already holds."""
     lines = []
@@ -315,10 +331,7 @@ def core_run(env, folder, code):
         if line.startswith(".param code="):
             line = f".param code={code}"
         if line.startswith(".include $ROOT/benches/"):
-            # ngspice reports a comment inside a control block's if as "missing if condition", so the
-            # bench's own files come in without their comments, as signoff runs them.
-            included = (ROOT / line.split("$ROOT/", 1)[1]).read_text().splitlines()
-            lines += [text for text in included if not text.lstrip().startswith("*")]
+            lines += bench_lines(ROOT / line.split("$ROOT/", 1)[1])
             continue
         lines.append(line.replace("$ROOT", str(ROOT)))
     text = deck_head(env, float(env["SIGNOFF_TEMP"]), "nerve-biquad model core response", []) + "\n".join(lines) + "\n"
