@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, and again later by a second reading. Each row below is a failing case that the reviewers worked through with numbers, the fix taken, and the bench or run that now covers it. No limit of the specification was eased to close a case.
+The plan was reviewed before design work by reading it against the specification, and again later by a second reading. Each row below is a failing case that the reviewers worked through with numbers, the fix taken, and the bench or run that now covers it. No limit of the specification was eased to close a case. The last eight rows come from the review of the sixth-order elliptic cascade's plan, and their runs are those of its first step, on schematic sections with the drawn bias and decode at the three corners. Where a row's run belongs to the next step, with the drawn cascade, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,35 @@ The plan was reviewed before design work by reading it against the specification
      - Minor
      - nb_top lost them. The benches that join the extracted blocks through the schematic nb_top load each output with its route from the extracted macro, 1.3 fF to 10.2 fF against the 200 fF estimated before, and the input with 5.0 fF (benches/routes.spice, doc/notes/macro-layout.md). top.toml's LVS matches the drawn macro against the schematic.
      - top (LVS of nb_top), every biquad row
+   * - At code 0 the 0.3 uA tone drives section B's Gm3 to 74% of its tail, where the single section at 61% already gives -35 dBc to -40 dBc, and normalising at C's output would put A's and C's OTAs at 63% to 73% as well.
+     - Serious
+     - The whole 15.4 dB of normalisation is taken at B's output tap, 0.34 of one of Gm2's two loads (0.17 of I2), and B runs at twice the single section's Gm and C. With the tone anywhere from 0.1 to 10 times the centre, B's Gm3 peaks at 35.6% to 42.9% of its tail at code 0 and A's and C's integrators at 11.6% or less. THD at the centre is -55.0 dBc to -60.2 dBc at code 15 and -46.1 dBc to -50.8 dBc at code 0.
+     - cascade_tran at every corner (cascade_thd, and its swing and code-0 prints)
+   * - With 1% sigma of f0 and 3% of Q in each section, the worst of 200 draws reaches 1.73 dB to 2.16 dB of ripple against 2 dB, mostly from f0 mismatch between sections.
+     - Serious
+     - nb_cascade has one tail reference diode for all three sections, so the IB mirror moves the whole band and the trim takes it out. All MIM units in one common-centroid array, and the 200-sample run, come with the drawn cascade.
+     - cascade_ripple at every corner, nominal only (0.58 dB to 1.18 dB); the 200 samples belong to the next step
+   * - Section C's excess-phase spread over corners is about 0.03 rad against 0.008 rad, and after trim the series resistor's lead follows Rs·C while the mirror lag follows the trimmed current.
+     - Serious
+     - Each series element of A and C is two res_high_po in series, the part for mirror lag and the part for the V0 and pair lags, so that the first can become a triode pfet_01v8_lvt gated from a replica of the load diode without moving anything else. The triode device and the trim bench's print of Q_A and Q_C at each trimmed code come with the next step.
+     - cascade_ripple at every corner (1.18 dB at slow_cold, code 15); the Q print at the trimmed codes belongs to the next step
+   * - At the plan's floor of Gm·Rout = 50 at code 0 the integrators' loss takes 10% to 16% off Q_A and Q_C, which a lead cannot cancel.
+     - Serious
+     - The integrating copies were measured rather than resized. Gm·Rout is about 760 at code 15 and 190 (A) to 200 (C) at code 0, so Q falls by 2.8% in A and 2.4% in C from code 15 to code 0, and the series elements set Q at code 15 as far above 3.83 as the loss puts it below at code 0. The ripple row is judged at codes 0 and 15. The headroom check at ss, 1.6 V, 85 C with low resistance comes with the next step (doc/notes/section-a.md, doc/notes/section-c.md).
+     - cascade_ripple and cascade_ripple_typical at codes 0 and 15, section benches (`make sections`)
+   * - Half-gm units by a longer pair would need L = 39 um and at least double the pair's lag.
+     - Serious
+     - Gm ratios are whole devices at today's density. Gm2 keeps today's unit, Gm3 of A and C is nb_gm_tuned_double (two pair units at each place, two OTAs joined at every port), and B keeps Gm2 = Gm3. C2/C3 takes the rest of Q² in counts of MIM units, 107 and 14 in A, 45 and 23 in B, 35 and 4.6 in C, about 286 pF in all. C's C3 needs a part unit of 25 um by 15 um, because V2's gate capacitance is a large share of it.
+     - section benches (`make sections`); cascade_area belongs to the drawn cascade
+   * - IIN is B's V0, and the 0.3 pF that nb_top's datasheet allows on it moves B's lag by 0.014 rad.
+     - Minor
+     - B has a lag budget of its own that includes IIN. The cascade benches load IIN with nothing beyond the bench's source, and the capacitance allowed on IIN comes with the cascade's datasheet in the next step.
+     - not run yet; belongs to the next step
+   * - nb_cascade had a PD pin and no wake row, and at code 0 A's capacitors slew for about 120 us and ring with an 83 us time constant.
+     - Minor
+     - cascade_wake, at most 400 us at every corner. A first cut left V1 and V2 floating in power-down and took 550 us at tt, so each section now ties V1 and V2 to VCM in power-down, as it ties V0, and every wake starts from an empty state (doc/notes/cascade.md). The wake takes 60 us to 200 us.
+     - cascade_wake at every corner
+   * - The notch sums take Gm1's branch, which carries the V0 and Gm1 lags without a lead, about 0.05 rad at 310 kHz in C and about 2 dB of the 7.5 dB margin on the third harmonic.
+     - Minor
+     - cascade_harmonic is judged at every corner. A first cut also returned the sections' spare outputs to VCM, whose signal current crossed the pin's resistance and left 38.3 dB. They now go to VSS (doc/notes/cascade.md), and the third harmonic lies 47.1 dB to 51.6 dB below the centre.
+     - cascade_ac at every corner (cascade_harmonic, cascade_stopband)
