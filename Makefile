@@ -139,7 +139,7 @@ LONG_CONFIGS := signoff/biquad.toml signoff/cascade.toml
 signoff:
 	@mkdir -p build
 	@{ signoff run signoff/biquad.toml -j 5 > build/signoff-biquad.log 2>&1; echo $$? > build/signoff-biquad.status; } & \
-	{ signoff run signoff/cascade.toml -j 3 > build/signoff-cascade.log 2>&1; echo $$? > build/signoff-cascade.status; } & \
+	{ signoff run signoff/cascade.toml -j 2 > build/signoff-cascade.log 2>&1; echo $$? > build/signoff-cascade.status; } & \
 	status=0; \
 	$(if $(BESIDE),$(MAKE) --no-print-directory $(BESIDE) || status=1;) \
 	for config in $(filter-out $(LONG_CONFIGS),$(CONFIGS)); do \
