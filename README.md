@@ -151,7 +151,7 @@ nb_cascade has the pins of nb_top with one output, IOUT, in place of the five.
 | PD | input | power-down, high for power-down |
 | TRIM0 to TRIM3 | input | static process trim of the bias resistor, default 9 |
 
-The rows are in signoff/cascade.toml (kind models, the three corners of the biquad written out there) and judge the schematic sections with the drawn bias and decode extracted. The figures come from `signoff run signoff/cascade.toml -j 2` in a whole CI run on commit 1e89927, and `signoff run signoff/cascade.toml -j 6` with KLU on commit bbb3d8b gave the same worst figures. Each row was met at every corner.
+The rows are in signoff/cascade.toml (kind models, the three corners of the biquad written out there) and judge the schematic sections with the drawn bias and decode extracted. The figures come from `signoff run signoff/cascade.toml -j 2` in the whole CI run on commit 7cb02e4, which gave each of them as the earlier runs on commits 1e89927 and bbb3d8b had. Each row was met at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -177,7 +177,7 @@ The drawn cascade, its area row (at most 250,000 um²), ripple over 200 mismatch
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run`, which draws every layout, runs the tests and runs `signoff run` whole on every configuration with its extractions, passed in a fresh clone of commit 1c46b8d with HOME empty in 10 min 39 s on 8 cores (639 s).
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under $PDK_ROOT. `.ci/run` installs matplotlib from PyPI when it is missing, for the datasheet script's tests. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `.ci/run`, which draws every layout, runs the tests and runs `signoff run` whole on every configuration with its extractions, passed in a fresh clone of commit 7cb02e4 with HOME empty in 13 min 40 s on 8 cores (820 s by its own clock), with the cascade's configuration running beside the filter's. It ended with SIGNOFF PASS for biquad.toml, cascade.toml, core.toml, bias.toml and decode.toml and SIGNOFF OPEN for top.toml, whose only open item is top_area.
 
 | Command | What it does |
 |---|---|

@@ -44,7 +44,7 @@ The swing of A's integrators depends on what section B passes. With the 0.3 uA t
 
 **f0 4.6% high at code 0.** With Gm2 as nb_gm_tuned and the first nb_gm_tuned_double, f0 over the centre was 0.6150 at code 0 with Q 3.750 and the notch at 0.3393 (build/section_a/cut2_code0). Section B showed the same, 0.977 at code 15 and 1.018 at code 0 (build/section_a/ref_b and ref_b_code0). The cause is the idle units' dummy drains below the load cascodes, which add a fixed part to Gm (doc/notes/cascade-tracking.md). With nb_gm_tuned_steady and the revised double, f0 is 0.5952 at code 0, still 1.2% high. What remains is the gate capacitance of Gm3's idle pairs, which leaves V2 as the code falls.
 
-**The lag at tt.** With the series elements shorted, Q was 4.432 at code 15 and 3.884 at code 0 (build/section_a/no_lead and no_lead_code0). Against the loss read from the spare copies, that puts the lag at 87 ns and the lead of the hand sizes at 96 ns. The 9 ns over the lag makes up the integrators' loss at code 15 and fades at code 0.
+**The lag at tt.** With the series elements shorted, Q was 4.432 at code 15 and 3.884 at code 0 (build/section_a/no_lead and no_lead_code0). Against the loss read from the spare copies, that puts the lag at 87 ns, where the hand sizes gave 96 ns of lead. The 9 ns over the lag makes up the integrators' loss at code 15 and fades at code 0.
 
 **Q falls 2.6% at code 0.** Q is 3.845 at code 15 and 3.747 at code 0. The loss raises 1/Q by 1/(Q·Gm2·Rout1) + Q/(Gm3·Rout2), 0.0029 at code 15 and 0.0114 at code 0, and the 9 ns of excess lead is worth four times less at code 0.
 
