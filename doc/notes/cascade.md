@@ -19,3 +19,7 @@ Each section now has two more clamps, like its input clamp, that tie V1 and V2 t
 ## Tuning law
 
 The first section's f0 at code 0 lay 4.3% above 5/20 of its code-15 value, which would have used up cascade_tracking's 3% in every section. The cause and fix are in doc/notes/cascade-tracking.md.
+
+## Output offset
+
+The wake bench's steady IOUT swings from +0.229 uA to -0.359 uA at tt, code 0, which is a DC offset of about -65 nA on a schematic with no mismatch (build/me/cascade_wake). The taps and copies of section C carry it into the 10 kOhm load as about 0.65 mV. No row judges it. It is left for the next step, with the mismatch runs.
