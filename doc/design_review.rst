@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, and again later by a second reading. Each row below is a failing case that the reviewers worked through with numbers, the fix taken, and the bench or run that now covers it. No limit of the specification was eased to close a case. The last eight rows come from the review of the sixth-order elliptic cascade's plan, and their runs are those of its first step, on schematic sections with the drawn bias and decode at the three corners. Where a row's run belongs to the next step, with the drawn cascade, it says so.
+The plan was reviewed before design work by reading it against the specification, and again later by a second reading. Each row below is a failing case that the reviewers worked through with numbers, the fix taken, and the bench or run that now covers it. No limit of the specification was eased to close a case. The last eight rows come from the review of the sixth-order elliptic cascade's plan, and their runs are those of its first step, on schematic sections with the drawn bias and decode at the three corners. Their figures come from `signoff run signoff/cascade.toml` in the whole CI run on commit 7cb02e4 and from `make sections` on commit 741b816. Where a row's run belongs to the next step, with the drawn cascade, it says so.
 
 .. list-table::
    :header-rows: 1

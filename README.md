@@ -165,7 +165,7 @@ The rows are in signoff/cascade.toml (kind models, the three corners of the biqu
 | cascade_power (code 15, 1.8 V) | at most 450 uW | 322.7 uW | | |
 | cascade_noise (IOUT from 0.1 to 10 times the centre, estimate) | none | 21.2 nA | 23.4 nA | 21.3 nA |
 
-The same run's cascade_tran prints the THD at code 0, -46.1 dBc to -50.8 dBc, and the largest swing of each integrator for the tone anywhere from 0.1 to 10 times the centre. At code 0 B's Gm3 peaks at 35.6% to 42.9% of its tail, and the integrators of A and C at 11.6% or less. Each section alone, from `make sections` (build/sections), gives the figures below at tt.
+The same run's cascade_tran prints the THD at code 0, -46.1 dBc to -50.8 dBc, and the largest swing of each integrator for the tone anywhere from 0.1 to 10 times the centre. At code 0 B's Gm3 peaks at 35.6% to 42.9% of its tail, and the integrators of A and C at 11.6% or less. Each section alone, on its schematic with the drawn bias and decode extracted, gives the figures below at tt (`make sections` on commit 741b816, run folder build/sections).
 
 | Section | f0 over the centre, code 15 / 0 | Q, code 15 / 0 | Notch over the centre, code 15 / 0 | Plan |
 |---|---|---|---|---|

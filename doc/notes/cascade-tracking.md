@@ -4,7 +4,7 @@ The cascade's band edges must follow (5 + code)/20 of their code-15 values withi
 
 ## Cause
 
-nb_gm_tuned alone, driven at INN with INP at VCM and read at OP1 through a 0 V source at 1 kHz, gives the figures below at tt (benches/tuned_gm.sp, `signoff sim signoff/cascade.toml tuned_gm --corner tt --at code=0,1,7,14,15`, run folder build/me/tuned_gm, which also gives nb_gm_tuned_steady's).
+nb_gm_tuned alone, driven at INN with INP at VCM and read at OP1 through a 0 V source at 1 kHz, gives the figures below at tt (benches/tuned_gm.sp, `signoff sim signoff/cascade.toml tuned_gm --corner tt --at code=0,1,7,14,15` on commit 741b816, run folder build/tuned_gm, schematic OTAs, which also gives nb_gm_tuned_steady's).
 
 | Code | Units on | nb_gm_tuned Gm (uS) | nb_gm_tuned_steady Gm (uS) | Input capacitance (fF) |
 |---|---|---|---|---|

@@ -18,7 +18,7 @@ C2's element cancels the lags that both loops of the biquad share (the V0 pole, 
 
 ## Results at tt
 
-The final sizes give f0 over the centre 0.5891 at code 15 and 0.5955 at code 0, Q 3.858 and 3.750, and the notch at 0.3244 and 0.3278 of the centre, 50.0 dB and 43.7 dB below the gain at the centre (`make sections` on the working tree of commit 3c0ca94 with these cells, run folder build/sections). The table below is the first cut's, with 96 ns of lead and the spare outputs in VCM (run folder build/section_a/final).
+The final sizes give f0 over the centre 0.5891 at code 15 and 0.5955 at code 0, Q 3.858 and 3.750, and the notch at 0.3244 and 0.3278 of the centre, 50.0 dB and 43.7 dB below the gain at the centre (`make sections` on commit 741b816, schematic sections, run folder build/sections). The table below is the first cut's, with 96 ns of lead and the spare outputs in VCM (run folder build/section_a/final).
 
 | Figure | Code 15 | Code 0 | Plan |
 |---|---|---|---|

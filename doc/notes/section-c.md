@@ -18,7 +18,7 @@ The hand split of each series element gives a quarter of its lead to mirror lag 
 
 ## Results at tt
 
-The final sizes give the figures below (`make sections` on the working tree of commit 3c0ca94 with these cells, run folder build/sections).
+The final sizes give the figures below (`make sections` on commit 741b816, schematic sections, run folder build/sections).
 
 | Figure | Code 15 | Code 0 | Plan |
 |---|---|---|---|
