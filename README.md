@@ -81,13 +81,13 @@ The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C
 | f0_code0 | 21.25 kHz to 28.75 kHz | 26.04 kHz | tt |
 | f0_code15 | 85 kHz to 115 kHz | 100.89 kHz | tt |
 | f0_monotonic (smallest step between codes) | at least 0.5 % | 5.21 % | tt |
-| bias_startup (10 us supply ramp) | at most 100 us | 10.7 us | slow_cold |
+| bias_startup (10 us supply ramp, VCM at 0.9 V from its start) | at most 100 us | 10.7 us | slow_cold |
 | power at code 15 and 1.8 V | at most 180 uW | 77.6 uW | tt |
 | fixed_bias_drift (same core from a fixed bench current) | at least 15 % | 16.2 % | tt |
-| function_typical (worst magnitude error of the five outputs) | at most 1 dB | 0.48 dB | tt |
+| function_typical (worst magnitude error of the five outputs at f0/10, f0/2, f0, 2 f0 and 10 f0, band-stop at f0 left out) | at most 1 dB | 0.48 dB | tt |
 | function_corners (worst amplitude error at the tone, from power-up) | at most 1 dB | 0.45 dB | fast_hot |
 | gm0_loop_margin (loop broken at V0SENSE, outside the drawn core) | at least 45 deg | 53.5 deg | fast_hot |
-| phase_typical (worst phase error of the five outputs) | at most 10 deg | 4.4 deg | tt |
+| phase_typical (worst phase error of the five outputs at f0/2, f0 and 2 f0, band-stop at f0 left out) | at most 10 deg | 4.4 deg | tt |
 | phase_corners (worst phase error at the tone) | at most 10 deg | 1.6 deg | slow_cold |
 | lp_dc_gain_200 (low-pass gain at code 0 in each of 200 samples) | -1 dB to 1 dB | -0.28 dB to 0.14 dB | tt |
 | lp_dc_gain_trim0 (the same at TRIM 0, the lowest current) | -1 dB to 1 dB | -0.38 dB to 0.24 dB | tt |
@@ -95,7 +95,7 @@ The benches are plain ngspice decks in benches/. The corners are tt (1.8 V, 27 C
 | bp_q_ss_hot (ss, 1.6 V, 85 C, low resistance) | 0.88 to 1.12 | 1.031 | slow_cold at 85 C |
 | model_agreement (band-pass f0 of the real-number model against the extracted blocks, code 15) | at most 3 % | 0.28 % to 0.52 % | fast_hot |
 | standby_current (PD high, with and without the 0.3 uA tone) | at most 1 uA | 0.0034 uA to 0.101 uA | fast_hot |
-| wake_time (code 0, tone at f0, after a power-down held through the supply ramp) | at most 200 us | 44 us to 115 us | tt |
+| wake_time (code 0, tone at f0, PD held through the supply ramp and released 90 us after its end) | at most 200 us | 44 us to 115 us | tt |
 | wake_time_pulse (after a 5 us PD pulse while running) | at most 200 us | 37 us to 40 us | fast_hot |
 | trim_f0_error (f0 at code 15 with the TRIM code nearest 100 kHz) | at most 5 % | 0.07 % to 0.89 % | tt |
 | trim_steps and trim_steps_max (f0 step between TRIM codes at tt) | 1 % to 6 % | 2.83 % to 5.33 % | tt |

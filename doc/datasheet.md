@@ -178,17 +178,19 @@ Code 15 unless stated. "Extracted" marks a figure from the extracted core, bias 
 | Band-pass gain at f0 | 0.297 | 0.297 | 0.429 | dB | extracted, ac bench |
 | Band-stop gain at f0/10, error against the ideal biquad | -0.018 | -0.017 | -0.017 | dB | extracted, ac bench |
 | All-pass gain at f0 | 0.363 | 0.363 | 0.593 | dB | extracted, ac bench |
-| Worst magnitude error of the five outputs, f0/10 to 10 f0 | 0.475 | 0.475 | 0.593 | dB | extracted, ac bench |
-| Worst phase error of the five outputs, f0/2 to 2 f0 | 4.35 | 4.35 | 6.07 | deg | extracted, ac bench |
+| Worst magnitude error of the five outputs at f0/10, f0/2, f0, 2 f0 and 10 f0, band-stop at f0 left out | 0.475 | 0.475 | 0.593 | dB | extracted, ac bench |
+| Worst phase error of the five outputs at f0/2, f0 and 2 f0, band-stop at f0 left out | 4.35 | 4.35 | 6.07 | deg | extracted, ac bench |
 | Low-pass DC gain at code 0, 200 mismatch samples | -0.30 | | 0.16 | dB | extracted core, dcgain bench |
 | Low-pass THD, 0.3 uA peak at f0/5 | -63.36 | -63.09 | -60.69 | dBc | extracted, tran bench |
 | Supply power | 73.3 | 77.6 | 78.2 | uW | extracted, power bench |
 | Bias current IB | 0.880 | 0.993 | 1.083 | uA | extracted, startup bench |
-| Bias start-up after a 10 us supply ramp | 8.97 | 9.66 | 10.70 | us | extracted, startup bench |
+| Bias start-up after a 10 us supply ramp, with VCM at 0.9 V from the start of the ramp | 8.97 | 9.66 | 10.70 | us | extracted, startup bench |
 | Gm0 loop phase margin | 53.48 | 55.93 | 57.21 | deg | extracted, loop bench |
 | Low-pass output noise, 1 kHz to 1 MHz | 2.16 | 2.52 | 2.96 | nA rms | extracted, noise bench, estimate |
 | Low-pass output noise density at 10 kHz | 5.32 | 5.92 | 6.48 | pA/sqrt(Hz) | extracted, noise bench, estimate |
 | Low-pass output noise density at 100 kHz | 3.55 | 4.16 | 4.92 | pA/sqrt(Hz) | extracted, noise bench, estimate |
+
+Beside its notch the band-stop output departs further from the ideal biquad than the table's figure.
 
 The low-pass DC gain is the spread of 200 mismatch samples at each corner, each sample within -1 dB to 1 dB: -0.27 dB to +0.15 dB at tt, -0.30 dB to +0.16 dB at slow_cold and -0.27 dB to +0.15 dB at fast_hot, on the extracted core with the schematic bias and decode (`make dcgain-corners` and the dcgain bench with 200 samples at tt, with the mirror degeneration of l=132, doc/notes/offset-code0.md). The 40-sample runs of `make datasheet-data` give a mean of -0.07 dB at tt and mean ±3 sigma from -0.31 dB to +0.16 dB.
 
@@ -196,7 +198,7 @@ The noise figures are estimates from .noise and gate nothing. ngspice has no noi
 
 ## Power-down
 
-With PD high every tail, mirror and the bias are off, and a clamp ties IIN to VCM. On release the bias starts as it does after a supply ramp, and the integrators recover from whatever charge they kept. The figures come from the extracted blocks (`signoff run signoff/biquad.toml -j 6` on commit 1406c86, benches standby and wake, doc/notes/power-down.md). The standby current is read from a transient with PD high from before the end of the supply ramp, once with the 0.3 uA tone driving IIN and once without, and the two agree to four digits. The wake time runs from PD falling until the band-pass amplitude at code 0, with a tone at f0, stays within 1 dB of its steady value.
+With PD high every tail, mirror and the bias are off, and a clamp ties IIN to VCM. On release the bias starts as it does after a supply ramp, and the integrators recover from whatever charge they kept. The figures come from the extracted blocks (`signoff run signoff/biquad.toml -j 6` on commit 1406c86, benches standby and wake, doc/notes/power-down.md). The standby current is read from a transient with PD high from before the end of the supply ramp, once with the 0.3 uA tone driving IIN and once without, and the two agree to four digits. The wake time runs from PD falling until the band-pass amplitude at code 0, with a tone at f0, stays within 1 dB of its steady value. In the held case PD falls at 100 us, 90 us after the end of the 10 us supply ramp. The held wake time depends on how long PD was held, so its figures hold for that release time only.
 
 | Parameter | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
